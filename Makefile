@@ -1,0 +1,53 @@
+SHELL := /bin/bash
+CONFIG := signoff/lomrin.toml
+LOGIC := build/logic/lomrin_ctrl.vvp
+BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
+
+.PHONY: all logic test logic-bench calibrate signoff ci lock pending timing blocks clean
+
+all: logic
+
+# sequencer for d_cosim in ngspice
+logic: $(LOGIC)
+
+$(LOGIC): rtl/lomrin_ctrl.sv $(wildcard rtl/lomrin_ctrl_cosim.sv)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# measurement code
+test:
+	tclsh tests/run.tcl
+
+# sequencer testbench and reset test, as the logic bench of signoff runs them
+logic-bench:
+	tclsh scripts/logic_bench.tcl
+
+# the whole circuit calibrating and converting at tt
+calibrate: logic
+	signoff sim $(CONFIG) calibrate --corner tt --at baseline=0.8p
+
+signoff: logic
+	signoff run $(CONFIG)
+
+ci: logic test
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# one run of each bench at tt, in core-seconds
+timing: logic
+	tclsh scripts/time_benches.tcl $(CONFIG)
+
+# block testbenches, plain ngspice at tt
+blocks: $(BLOCK_BENCHES:tb/%.sp=build/tb/%.log)
+
+build/tb/%.log: tb/%.sp
+	mkdir -p build/tb
+	ngspice -b $< > $@ 2>&1
+	grep ' = ' $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it
+by hand. Each fault below was found that way, and the plan was changed before
+any circuit was drawn. The last column names the bench of the signoff
+configuration (``signoff/lomrin.toml``) that exercises the case. A row whose
+bench does not meet its limit yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The MIM's edge term moves with the corner. A 7.5 fF array unit falls
+       19.5 % at cap low while Cf falls 11.7 %, so the array reaches only
+       ±761 fF and a +0.8 pF baseline leaves 5.6 % FS at ff_hot.
+     - serious
+     - 8.5 fF units (1.91 µm square) reach ±867 fF at cap low. One code moves
+       the output by 20.5 to 27.7 mV across corners.
+     - residual at −0.8, 0 and +0.8 pF, every corner
+   * - 2
+     - The summing nodes are no common-mode virtual ground. Sensor spread and
+       Cref corners lift them by up to about 110 mV in phase 2, and each
+       sensor capacitor then sees less than 0.9 V, a gain error of up to 12 %.
+     - serious
+     - Summing nodes reset to VCM in phase 1, offset stored on CC, and the
+       common-mode servo holds them within 1.8 mV of VCM at the end of
+       phase 2.
+     - gain_error and inl at rest values of 1.6 and 2.4 pF, every corner;
+       startup includes the servo
+   * - 3
+     - Auto-zero runs the amplifier at a feedback factor of 1 on about 5 pF,
+       2.3 times harder to stabilise than phase 2. Sizing the stages for it
+       would take the supply to about 341 µA.
+     - serious
+     - CLA of about 6 pF switched onto each output in phase 1 only.
+     - stability at 0 and 70 C with 1.6 pF, every corner, and 4 mismatch
+       samples
+   * - 4
+     - The noise budget left out the amplifier noise frozen at the end of
+       auto-zero and used the nominal Cf. At ff_hot and 70 C it came to 375 to
+       420 µV against 400 µV.
+     - serious
+     - CLA narrows the phase-1 noise band, the first stage carries 120 µA,
+       and the noise bench takes the frozen term at cap low.
+     - noise at 70 C, every corner
+   * - 5
+     - In power-down the logic would still be clocked, drawing about 1 µA at
+       1.98 V, the whole power-down limit, which d_cosim would never show.
+     - serious
+     - A transistor clock gate with PD ahead of the phase generator and the
+       logic.
+     - powerdown at 70 C with CLK running, every corner
+   * - 6
+     - CI time: residual samples at every corner and baseline plus linearity
+       as 17 runs came to about 225 core-minutes.
+     - serious
+     - Mismatch rows at tt on the two edge baselines only, linearity as one
+       run a corner stepping the sensor, faults on short rows, at most 5
+       core-minutes for a whole-circuit run.
+     - the timed run of each bench in ``doc/timing.rst``
+   * - 7
+     - Power-down between the comparator strobe and the bit decision loses
+       the latch and the held sample, so a wrong MSB is kept and the residual
+       ends near 52 % FS.
+     - moderate
+     - PD pulls DONE low. After PD the sequencer waits 16 cycles, then
+       resumes if calibration had finished and restarts it if not.
+     - logic testbench with PD raised in each cycle of a bit
+   * - 8
+     - At each phase edge Cref steps in 0.3 ns while the sensor charge lags
+       through its 1 kΩ leads, putting about 0.34 V on the summing nodes for a
+       few nanoseconds, against an input window of 0.70 to 0.82 V at ss and
+       1.62 V.
+     - moderate
+     - Excitation edges ramped over about 15 ns, and the amplifier's input
+       common mode set behind CC by its replica.
+     - settle and stability at ss_cold with 1 kΩ leads
+   * - 9
+     - A 1.2 V step of the amplifier alone would drive its outputs to 0.3 and
+       1.5 V, outside operation, because auto-zero returns it to zero each
+       cycle.
+     - minor
+     - The settle bench alternates −FS and +FS conversions with the hold
+       tracking and measures at OUTP and OUTN.
+     - settle
+   * - 10
+     - A start-up wait of 8 cycles equalled the 4000 ns start-up limit, so the
+       MSB trial could start with the bias still moving, and the search has no
+       redundancy.
+     - moderate
+     - The sequencer waits 16 cycles, and DONE rises at cycle 29.
+     - startup, calibration_cycles
+   * - 11
+     - The held sample lives only on the ADC's own 1 pF. An ADC that closes
+       its sampling switch early, or stays disconnected until DONE, leaves the
+       hold and the comparator on parasitics alone, with injection and
+       kickback several times those of the benches.
+     - moderate
+     - The port table requires the ADC's 1 pF on OUTP and OUTN from reset
+       release onward, throughout CLK low, and undisturbed during
+       calibration until the comparator has decided. Every bench keeps it
+       connected.
+     - every bench (ADC load on both outputs)
+   * - 12
+     - Settling taken at the nominal 2 pF misses the slowest case. With both
+       rest values at 2.4 pF the summing-node load rises from about 6.1 to
+       6.5 pF and the loop bandwidth falls by about 6 %.
+     - moderate
+     - The settle bench runs both rest values at 2.4 pF and at 1.6 pF and
+       reports the slower.
+     - settle, every corner
