@@ -44,7 +44,7 @@ timing: logic
 # block testbenches, plain ngspice at tt
 blocks: $(BLOCK_BENCHES:tb/%.sp=build/tb/%.log)
 
-build/tb/%.log: tb/%.sp
+build/tb/%.log: tb/%.sp $(LOGIC)
 	mkdir -p build/tb
 	ngspice -b $< > $@ 2>&1
 	grep ' = ' $@

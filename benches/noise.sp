@@ -5,7 +5,7 @@ Lomrin output noise estimate
 
 * supplies and bench sources, clock held high for phase 1
 vdd vdd 0 {vdd}
-vvcm vcmsource 0 {vcm}
+vvcm vcmsource 0 dc {vcm} ac 1
 rvcm vcmsource vcm 100
 vclk clksource 0 {vdd}
 rclk clksource clk 50

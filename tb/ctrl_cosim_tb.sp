@@ -43,7 +43,7 @@ xcomparator outp outn ckc q qb vdd 0 comparator
 aclock [ckl rst_n pd q] [clock_d rst_n_d pd_d comp_d] to_logic
 .model to_logic adc_bridge(in_low={supply/2} in_high={supply/2} rise_delay=10p fall_delay=10p)
 actrl [clock_d rst_n_d pd_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d hs_d trk_d done_d] lomrin_ctrl
-.model lomrin_ctrl d_cosim simulation="ivlng" sim_args=["build/lomrin_ctrl.vvp"] delay=10p
+.model lomrin_ctrl d_cosim simulation="ivlng" sim_args=["build/logic/lomrin_ctrl.vvp"] delay=10p
 aout [code5_d code4_d code3_d code2_d code1_d code0_d hs_d trk_d done_d]
 + [code5 code4 code3 code2 code1 code0 hs trk done] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={supply} out_undef={supply/2} input_load=1f t_rise=0.5n t_fall=0.5n)

@@ -11,7 +11,7 @@ set entry [measure::crossing $times [dict get $waves pd] [expr {$vdd / 2}] rise]
 proc ready_time {waves vdd start stop} {
     set times [dict get $waves time]
     set samples {}
-    foreach edge [clock_edges $waves $vdd rise $start] {
+    foreach edge [clock_edges $waves $vdd rise [expr {$start + 10e-9}]] {
         if {$edge + 200e-9 > $stop} break
         lappend samples [list $edge \
             [measure::value_at $times [dict get $waves vod] [expr {$edge + 200e-9}]] \

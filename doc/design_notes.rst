@@ -1,0 +1,131 @@
+Design notes
+============
+
+Each failure met while designing the first cut is listed with its cause and
+fix. Figures come from the block testbenches in ``tb/`` on the schematic,
+unless a note names another run.
+
+Ring amplifier, auto-zero and bias
+----------------------------------
+
+Ringing at full first-stage gain
+   With the first-stage outputs unloaded the loop rang at about ±0.4 V and
+   170 MHz at tt and ss. Gain times loop delay times slew was too high for
+   this process. A 6 kΩ differential load on the first stage and a last stage
+   four times smaller fixed it.
+
+CLA left floating at 1.62 V
+   A standard 4/0.15 switch pair does not pass 0.75 V at ss and 1.62 V, so the
+   stabilising load was cut off and phase 1 rang. The CLA switches are now
+   10/0.35 low-threshold devices.
+
+Auto-zero T-switch too slow at ss and 0 C
+   A 4 µm switch in series with the 1 pF CC added about 2.4 ns of delay to the
+   phase-1 loop, which rang. The switch was widened to 12/0.35.
+
+Cf output switch off at a high output
+   A standard switch stops conducting at an output of 1.2 V on a 1.62 V
+   supply, adding a pole inside the loop. It is now a 10/0.35 low-threshold
+   pair.
+
+Dead-zone spread over corners
+   The second-stage current moves about six times over corners (5.5 to
+   32 µA). With a 37 kΩ RB the ff dead zone gave −11 % gain and ripple while ss
+   still rang. RB of 22 µm of 0.35 µm poly balances the two: 20 µm settled in
+   150 ns at ss_cold and 24 µm in 145 ns at ff_hot.
+
+Common-mode oscillation in phase 2 at ss
+   The first stage had no common-mode load and rang by 40 mV. A centre-tapped
+   load driven by a full-size copy of one second stage fixed it. Tapping the
+   first-stage replica instead moved the input common mode to 0.97 V at ss,
+   because the second-stage trip point (0.71 V) differs from the replica's
+   (0.744 V), and a half-size copy let the ringing return.
+
+Power-down leakage into VCM
+   With the outputs parked at VDD, 1.7 µA leaked into VCM through the open
+   low-threshold switches at 70 C. A standard-threshold gate in series with
+   RB now turns both output devices off, so the outputs float, and the PD
+   inverters use L = 0.5. The block then draws 0.11 µA.
+
+Weak switched-capacitor CMFB
+   With one steered tail unit the phase-2 output common mode sat at 0.946 V.
+   Two of eight units with 0.2 pF sense capacitors give 0.929 V. Three units
+   slowed settling at ss to 166 ns.
+
+Calibration array, excitation, common-mode servo and hold
+---------------------------------------------------------
+
+Rails shorted by net names
+   ngspice ignores case, so internal nets named ``d5`` and ``trk`` were the
+   ports D5 and TRK. The caldac rails were shorted (60 µA from VCM). Internal
+   nets now have distinct names.
+
+VTRIM collapsing under the Cref load
+   A two-stage buffer with a Miller capacitor slewed at about 1 mV/ns, so
+   VTRIM fell each time the 4 pF of Cref bottom plates connected. A native
+   NMOS source follower replaced it.
+
+Servo loop not converging
+   The follower only sources, so it held the peak of the integrator's phase-1
+   overshoot. Its gate is now sampled in phase 2 and held on 50 fF in phase 1.
+   With a 200 fF integrating capacitor the loop gain is about 0.3 per cycle.
+
+Servo integrator oscillating in its auto-zero phase
+   With a 15 kΩ zero resistor the amplifier rang in unity gain. A 40 kΩ
+   resistor moves the zero into the left half plane.
+
+Servo offset of 3.4 mV at ss
+   The minimum auto-zero switch did not settle in phase 2. It is now a
+   0.84/0.84 low-threshold switch with half-size dummies.
+
+Power-down leakage at ff and 70 C
+   Logic PMOS devices at L = 0.15 leak about 32 nA/µm there (680 nA for the
+   front end). Every logic PMOS is now at L = 0.35 (about 7 nA).
+
+Hold gain error of 1 %
+   10 and 16 µm hold switches with slow gate edges left a signal-dependent
+   charge. 4 and 6 µm switches with 3 and 8 µm gate drivers bring it to
+   0.05 % or less at tt.
+
+Comparator, phases and sequencer
+--------------------------------
+
+Hysteresis of the output latch
+   A NAND SR latch on the StrongARM outputs gave 2.5 mV of hysteresis, because
+   its input capacitance follows the stored state. The outputs are now
+   buffered by inverters and latched by a NOR pair on the inverted nodes.
+
+Reset kick on the held sample
+   CKC falls after the hold opens, and the reset kick moved the held output by
+   28 mV. The comparator now resets itself once it has decided, and CK low
+   only re-arms it.
+
+Held sample drifting through a floating tail
+   The tail crept up through the input pair after reset and moved the held
+   sample by 0.4 mV. The tail is now precharged to VDD (3 µV).
+
+Comparator offset
+   With a 24/1 pair and a 2/0.3 latch the offset sigma was 1.2 to 1.4 mV. A
+   36/1 pair and a 4/0.5 latch give 1.08 mV (20 samples, tt).
+
+Phases leaking in power-down
+   The parked phase generator drew 1.5 µA at ff_hot through PMOS devices at
+   0.15 µm. Every PMOS is now 0.2 µm or longer (3.4 nA).
+
+Gated clock parked in phase 2
+   The NAND output of the clock gate was wired as the complement. It was
+   swapped.
+
+Whole circuit
+-------------
+
+Bench parameter named like a subcircuit
+   The sensor subcircuit was named ``sensor``, like the parameter that sets
+   its rest value, and ngspice reported the parameter as undefined. The
+   subcircuit is now ``mems_sensor``.
+
+Transient step limited by the print step
+   ngspice limits the time step to the print step unless a maximum is given.
+   At 0.2 ns the analog circuit took 68 s of analysis for 1 µs (5,214 time
+   points). A 5 ns maximum step lets the truncation error set the step (481
+   points and 9.7 s for the same microsecond).
