@@ -3,7 +3,7 @@ CONFIG := signoff/lomrin.toml
 LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
-.PHONY: all logic test logic-bench calibrate signoff ci lock pending timing blocks clean
+.PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean
 
 all: logic
 
@@ -48,6 +48,15 @@ build/tb/%.log: tb/%.sp $(LOGIC)
 	mkdir -p build/tb
 	ngspice -b $< > $@ 2>&1
 	grep ' = ' $@
+
+# datasheet table and plots from the last whole signoff run
+RUN := build/signoff/lomrin/spec
+
+datasheet:
+	tclsh scripts/datasheet.tcl $(RUN)/values.csv doc/results.rst "signoff run signoff/lomrin.toml"
+
+plots:
+	tclsh scripts/plots.tcl $(RUN) doc/plots
 
 clean:
 	rm -rf build

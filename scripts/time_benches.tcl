@@ -3,16 +3,18 @@ lassign $argv config
 if {$config eq ""} {
     error "usage: tclsh scripts/time_benches.tcl CONFIG"
 }
-set at {calibrate baseline=0.8p linearity sensor=2.4p noise sensor=2.4p,temp=70 stability sensor=1.6p,temp=70}
+set at {calibrate {baseline=0.8p} linearity {sensor=2.4p} settle {} noise {sensor=2.4p temp=70} stability {sensor=1.6p temp=70} powerdown {temp=70}}
 set channel [open $config]
 set benches [regexp -all -inline {name = "(\w+)"\s*\n(?:deck|command)} [read $channel]]
 close $channel
 
 puts [format "%-12s %10s" bench core_s]
 foreach {match bench} $benches {
-    set command [list /usr/bin/time -f "%U %S" signoff sim $config $bench --corner tt]
+    set command [list /usr/bin/time -f "%U %S" signoff sim $config $bench --corner tt --samples 0]
     if {[dict exists $at $bench]} {
-        lappend command --at [dict get $at $bench]
+        foreach setting [dict get $at $bench] {
+            lappend command --at $setting
+        }
     }
     catch {exec {*}$command 2>@1} output
     set lines [split [string trim $output] \n]

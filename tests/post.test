@@ -85,22 +85,81 @@ test linearity-garbled {a garbled record fails} -setup {
     run_post linearity
 } -returnCodes error -match glob -result {*not a number*}
 
-test noise-known {6.44 pF summing node, 10 uV stored noise, 27 C: 226 uV and 65.5 dB} -setup {
-    set channel [open [file join $scratch noise.values] w]
-    puts $channel "feedback = 1.2e-12\nreference = 2e-12\nunit = 8.5e-15\nfrozen = 1e-05"
+# frozen total 300 uV, autozero switches 240 uV of it (144 and 192 uV), so the
+# amplifier adds 180 uV again at the hold instant; sub-terms and other cells
+# are listed too and must not be summed
+proc write_noise {frozen contributions {feedback 1.2e-12}} {
+    set channel [open [file join $::scratch noise.values] w]
+    puts $channel "frozen = $frozen"
     close $channel
+    set channel [open [file join $::scratch noise.gains] w]
+    puts $channel "feedback = $feedback\nreference = 2e-12\nunit = 8.5e-15\nstorage = 1e-12\ngain_input = 6.0"
+    close $channel
+    set channel [open [file join $::scratch noise.contributions] w]
+    puts $channel $contributions
+    close $channel
+}
+set contributions [join {
+    "onoise_total = 3.000000e-04"
+    "onoise_total.m.xdut.xaz.xazp2n.msky130_fd_pr__nfet_01v8_lvt = 1.440000e-04"
+    "onoise_total.m.xdut.xaz.xazp2n.msky130_fd_pr__nfet_01v8_lvt.id = 1.400000e-04"
+    "onoise_total.m.xdut.xaz.xlapn.msky130_fd_pr__nfet_01v8_lvt = 1.920000e-04"
+    "onoise_total.m.xdut.xamp.xs2np.msky130_fd_pr__nfet_01v8 = 1.500000e-04"
+    "onoise_total_r.xsensor.rleadp = 1.000000e-04"
+} \n]
+
+test noise-known {300 uV frozen, 240 uV of it autozero, 27 C: 361.5 uV and 61.39 dB} -setup {
+    write_noise 3e-04 $contributions
     set ::env(SIGNOFF_TEMP) 27
-    set ::env(SIGNOFF_SENSOR) 2.4p
 } -body {
     run_post noise
-} -result "output_uvrms = 226.151\ndynamic_range_db = 65.4647"
+} -result "frozen_uvrms = 300\noutput_uvrms = 361.508\ndynamic_range_db = 61.3904"
 
-test noise-missing-value {a value file without the stored noise fails} -setup {
+test noise-hot {the hold term grows with temperature: 363.1 uV at 70 C} -setup {
+    write_noise 3e-04 $contributions
+    set ::env(SIGNOFF_TEMP) 70
+} -body {
+    run_post noise
+} -result "frozen_uvrms = 300\noutput_uvrms = 363.147\ndynamic_range_db = 61.3511"
+
+test noise-missing-value {a value file without the frozen noise fails} -setup {
+    write_noise 3e-04 $contributions
     set channel [open [file join $scratch noise.values] w]
-    puts $channel "feedback = 1.2e-12\nreference = 2e-12\nunit = 8.5e-15"
+    puts $channel "feedback = 1.2e-12"
     close $channel
 } -body {
     run_post noise
 } -returnCodes error -match glob -result {*no value for frozen*}
+
+test noise-stale-gain {a feedback capacitor far from 1.2 pF fails} -setup {
+    write_noise 3e-04 $contributions 2.4e-12
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*not near 1.2 pF*}
+
+test noise-missing-contributions {a missing contribution file fails} -setup {
+    write_noise 3e-04 $contributions
+    file delete [file join $scratch noise.contributions]
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*no contribution file*}
+
+test noise-no-autozero {contributions without the autozero cell fail} -setup {
+    write_noise 3e-04 "onoise_total.m.xdut.xamp.xs2np.msky130_fd_pr__nfet_01v8 = 1.5e-04"
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*no autozero device contributions*}
+
+test noise-garbled-contribution {a garbled contribution fails} -setup {
+    write_noise 3e-04 "onoise_total.m.xdut.xaz.xazp2n.msky130_fd_pr__nfet_01v8_lvt = nan"
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*garbled line*}
+
+test noise-autozero-above-total {an autozero share above the total fails} -setup {
+    write_noise 1e-04 $contributions
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*exceeds the frozen total*}
 
 cleanupTests
