@@ -10,11 +10,12 @@ xsources vcm clk 0 bench_sources
 vref vref 0 {vdd}
 xiref irefsource vref 0 iref_source
 viref irefsource iref 0
-vrst rst_n 0 pwl(0 0 1.1u 0 1.102u {vdd})
+* released before the first counted clock edge, the 16-cycle wait still covers the start-up
+vrst rst_n 0 pwl(0 0 0.1u 0 0.102u {vdd})
 vpd pd 0 0
 
 * sensor at rest, then +FS and -FS in the phase 1 before each conversion
-vstep step 0 pwl(0 8 16.1u 8 16.101u 16 16.6u 16 16.601u 0)
+vstep step 0 pwl(0 8 15.1u 8 15.101u 16 15.6u 16 15.601u 0)
 xsensor exc inp inn step 0 mems_sensor rest={sensor} baseline={baseline}
 
 xdut vdd 0 vcm iref clk rst_n pd exc inp inn outp outn code5 code4 code3 code2 code1 code0 done lomrin
@@ -22,10 +23,39 @@ xload outp outn 0 adc_load
 * kit MIM of the 1.2 pF feedback geometry
 xgain 0 mim_probe w=24.34 l=24.34
 
-.tran 1n 17.3u 0 5n
+* ngspice drops trtol to 1 whenever an A device is present, which takes 2.6
+* times the time points of the analog part alone, and uses xtrtol instead if it
+* is set. The loop below sets 3 from 245 ns to 8 ns into the next cycle (charge
+* transfer, comparator, hold opening) and 7 for the rest of phase 1, whose
+* reset and auto-zero settle out. The figures then stay within 0.02 % of full
+* scale of a trtol=1 run. A stop set past the end of the run would make the
+* last resume restart the analysis, so the loop ends one window early.
+.option xtrtol=3 klu
+.save v(outp) v(outn) v(clk) v(done) v(rst_n) v(step) i(v.xgain.vsense)
+
+.tran 1n 16.3u 0 5n
 .control
 set num_threads=1
+let cycle = 0
+let edge = 8n
+stop when time = $&edge
 run
+while cycle < 32
+  delete all
+  option xtrtol=7
+  let edge = cycle*500n + 245n
+  stop when time = $&edge
+  resume
+  delete all
+  option xtrtol=3
+  let cycle = cycle + 1
+  let edge = cycle*500n + 8n
+  stop when time = $&edge
+  resume
+end
+delete all
+resume
+
 linearize
 let vod = v(outp) - v(outn)
 wrdata calibrate.dat vod v(clk) v(done) v(rst_n) v(step) i(v.xgain.vsense)

@@ -129,3 +129,13 @@ Transient step limited by the print step
    At 0.2 ns the analog circuit took 68 s of analysis for 1 µs (5,214 time
    points). A 5 ns maximum step lets the truncation error set the step (481
    points and 9.7 s for the same microsecond).
+
+Planted fault for the stability bench
+   Slips in the ring amplifier itself did not move the stability figure past
+   0.6 mV: RB ten times short (0.25 mV at tt, 0.22 mV at ss_cold), the
+   first-stage load ten and a hundred times high (0.33 and 0.24 mV), the last
+   stage four times wide (0.43 mV at ss_cold) and the last stage in thin-oxide
+   low-threshold devices (0.41 mV at tt, 0.20 mV at ss_cold). The amplifier's
+   phase-2 loop has enough margin without its dead zone. The planted fault is
+   therefore the stabilising load CLA switched in the wrong phase, which rings
+   by 1.75 mV at tt and 70 C.
