@@ -10,7 +10,7 @@ all: logic
 # sequencer for d_cosim in ngspice
 logic: $(LOGIC)
 
-$(LOGIC): rtl/lomrin_ctrl.sv $(wildcard rtl/lomrin_ctrl_cosim.sv)
+$(LOGIC): rtl/lomrin_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

@@ -24,38 +24,15 @@ xload outp outn 0 adc_load
 xgain 0 mim_probe w=24.34 l=24.34
 
 * ngspice drops trtol to 1 whenever an A device is present, which takes 2.6
-* times the time points of the analog part alone, and uses xtrtol instead if it
-* is set. The loop below sets 3 from 245 ns to 8 ns into the next cycle (charge
-* transfer, comparator, hold opening) and 7 for the rest of phase 1, whose
-* reset and auto-zero settle out. The figures then stay within 0.02 % of full
-* scale of a trtol=1 run. A stop set past the end of the run would make the
-* last resume restart the analysis, so the loop ends one window early.
+* times the time points of the analog part alone. xtrtol=3 keeps the figures
+* within 0.02 % of full scale of a trtol=1 run, while 4 already moves them further.
 .option xtrtol=3 klu
 .save v(outp) v(outn) v(clk) v(done) v(rst_n) v(step) i(v.xgain.vsense)
 
 .tran 1n 16.3u 0 5n
 .control
 set num_threads=1
-let cycle = 0
-let edge = 8n
-stop when time = $&edge
 run
-while cycle < 32
-  delete all
-  option xtrtol=7
-  let edge = cycle*500n + 245n
-  stop when time = $&edge
-  resume
-  delete all
-  option xtrtol=3
-  let cycle = cycle + 1
-  let edge = cycle*500n + 8n
-  stop when time = $&edge
-  resume
-end
-delete all
-resume
-
 linearize
 let vod = v(outp) - v(outn)
 wrdata calibrate.dat vod v(clk) v(done) v(rst_n) v(step) i(v.xgain.vsense)

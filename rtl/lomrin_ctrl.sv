@@ -1,4 +1,7 @@
-`timescale 1ns / 1ps
+// 100 ps precision: the d_cosim shim reports an error when ngspice rejects a
+// time point that Icarus has already reached, a few ps after clock edges, and a
+// coarser tick keeps such steps back inside one tick. The logic has no delays.
+`timescale 1ns / 100ps
 
 module lomrin_ctrl (
   input  logic       clk,
