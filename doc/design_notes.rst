@@ -139,3 +139,32 @@ Planted fault for the stability bench
    phase-2 loop has enough margin without its dead zone. The planted fault is
    therefore the stabilising load CLA switched in the wrong phase, which rings
    by 1.75 mV at tt and 70 C.
+
+Common-mode servo too weak in the whole circuit
+   With the ring amplifier in place the summing nodes follow the amplifier's
+   own input common mode behind CC, so most of the Cref charge that VTRIM adds
+   moves the amplifier's output common mode instead. The loop gain fell to
+   about 0.15 a cycle, and with the output common mode above about 1.15 V the
+   summing nodes sat at −31 mV whatever VTRIM did. The servo now auto-zeroes
+   its integrator in phase 1 and integrates in phase 2, so the error reaches
+   Cref in the very next phase 1. A 100 fF flying capacitor turned over onto
+   the follower gate restores the loop sign, and the integrating capacitor is
+   65 fF (about 0.4 to 0.7 a cycle). The summing-node common mode then comes
+   within 1.8 mV of VCM in at most 12 cycles from a supply ramp and 9 from a
+   power-down release, at every corner (plain decks built from the startup
+   bench).
+
+Transient tolerance cut by the co-simulation
+   ngspice reduces trtol from 7 to 1 whenever an XSPICE device is present,
+   which took a whole-circuit run with the logic to about 13 core-minutes at
+   tt. The calibrate bench sets ``xtrtol=3``, which keeps its figures within
+   0.02 % of full scale of the trtol 1 run (5.8 core-minutes). Note that the
+   benches without the logic run at ngspice's default trtol of 7, which moved
+   held samples by up to 0.9 mV in the calibrate bench, so their linearity and
+   ripple figures carry that numerical error.
+
+Co-simulation time reversal
+   When ngspice rejects a time point that Icarus has already reached, a few
+   picoseconds after a clock edge, the d_cosim shim prints an error and the
+   run is void. With the sequencer at 100 ps precision the step back stays
+   inside one tick and the message no longer appears.
