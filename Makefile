@@ -24,7 +24,7 @@ logic-bench:
 
 # the whole circuit calibrating and converting at tt
 calibrate: logic
-	signoff sim $(CONFIG) calibrate --corner tt --at baseline=0.8p
+	signoff sim $(CONFIG) calibrate --corner tt --at baseline=0.8p --samples 0
 
 signoff: logic
 	signoff run $(CONFIG)
