@@ -143,16 +143,18 @@ Planted fault for the stability bench
 Common-mode servo too weak in the whole circuit
    With the ring amplifier in place the summing nodes follow the amplifier's
    own input common mode behind CC, so most of the Cref charge that VTRIM adds
-   moves the amplifier's output common mode instead. The loop gain fell to
+   moves the amplifier's output common mode instead. The loop gain falls to
    about 0.15 a cycle, and with the output common mode above about 1.15 V the
-   summing nodes sat at −31 mV whatever VTRIM did. The servo now auto-zeroes
-   its integrator in phase 1 and integrates in phase 2, so the error reaches
-   Cref in the very next phase 1. A 100 fF flying capacitor turned over onto
-   the follower gate restores the loop sign, and the integrating capacitor is
-   65 fF (about 0.4 to 0.7 a cycle). The summing-node common mode then comes
-   within 1.8 mV of VCM in at most 12 cycles from a supply ramp and 9 from a
-   power-down release, at every corner (plain decks built from the startup
-   bench).
+   summing nodes sit at −31 mV whatever VTRIM does, so the start-up row misses
+   (8001 ns at tt) and the servo drifts through the linearity sweep. A version
+   that auto-zeroes its integrator in phase 1, integrates in phase 2 and turns
+   a 100 fF flying capacitor over onto the follower gate brought the summing
+   nodes within 1.8 mV of VCM in at most 12 cycles at every corner and the INL
+   at tt to 0.06 % of full scale. It also left VTRIM 0.2 to 0.45 V high in the
+   first cycles, and at ff_hot the whole circuit then held its output near
+   −53 mV through the start-up wait and calibrated to a residual of 115 % of
+   full scale at +0.8 pF and 53 % at −0.8 pF. The phase-1 servo is kept until
+   the start-up excursion of the faster one is removed.
 
 Transient tolerance cut by the co-simulation
    ngspice reduces trtol from 7 to 1 whenever an XSPICE device is present,
