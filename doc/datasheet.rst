@@ -67,7 +67,7 @@ Figures
 
 .. image:: plots/calibration.png
 
-Held output during calibration at a +0.8 pF baseline at tt, followed by
+Output during calibration at a +0.8 pF baseline at tt (tracking in phase 2, held in phase 1), followed by
 conversions at rest, +FS and −FS.
 
 .. image:: plots/settling.png

@@ -138,7 +138,8 @@ Planted fault for the stability bench
    low-threshold devices (0.41 mV at tt, 0.20 mV at ss_cold). The amplifier's
    phase-2 loop has enough margin without its dead zone. The planted fault is
    therefore the stabilising load CLA switched in the wrong phase, which rings
-   by 1.75 mV at tt and 70 C.
+   by 1.75 mV at tt and 70 C. It is aimed at the mismatch samples of the
+   stability bench at tt, because the stability row itself misses at ff_hot.
 
 Common-mode servo too weak in the whole circuit
    With the ring amplifier in place the summing nodes follow the amplifier's

@@ -34,7 +34,7 @@ set y2tics
 set yrange \[-800:800\]
 set grid
 set title 'Calibration at a +0.8 pF baseline, tt, schematic'
-plot '$data' using (\$1*1e6):(\$2*1e3) with lines title 'held output', \
+plot '$data' using (\$1*1e6):(\$2*1e3) with lines title 'OUTP - OUTN', \
      '' using (\$1*1e6):6 axes x1y2 with lines title 'DONE'"
 
 # settling of the last -FS to +FS conversion

@@ -34,7 +34,35 @@ the sign of the held output, cancels the baseline. One conversion takes one
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads, from the
+`signoff run signoff/lomrin.toml` that `.ci/run` makes on this commit (its
+`spec/values.csv` gives every run; `make datasheet` turns it into
+`doc/results.rst`). No layout is drawn yet, so no figure is from an extracted
+netlist, and the real-number model is not built, so no figure is from the
+model. The worst corner is named beside each figure.
+
+| Row | Limit | Worst figure | Status |
+|---|---|---|---|
+| function_typical (full-scale error after calibration, tt, +0.8 pF) | ≤ 4.2 % FS | 0.58 % (tt) | met |
+| function (every corner, +0.8 pF) | ≤ 4.2 % FS | 1.30 % (ff_hot) | met |
+| residual (−0.8, 0, +0.8 pF) | ≤ 4 % FS | 2.29 % (ss_cold, 0 pF) | met |
+| residual_mismatch (4 samples, tt) | ≤ 4 % FS | 0.64 % | met |
+| calibration_cycles | ≤ 64 | 29 (every corner) | met |
+| inl (1.6 and 2.4 pF) | ≤ 0.05 % FS | 0.85 % (ff_hot, 1.6 pF) | missed |
+| gain_error | ≤ 0.2 % | 0.74 % (ff_hot, 1.6 pF) | missed |
+| settling (2.4 and 1.6 pF) | ≤ 150 ns | 202.5 ns (ss_cold) | missed |
+| noise (estimate, 70 C) | ≤ 400 µV rms | 775 µV (ff_hot) | missed |
+| supply_current (tt) | ≤ 300 µA | 220.2 µA | met |
+| powerdown_current (70 C, analog blocks only) | ≤ 1 µA | 0.121 µA (ff_hot) | met |
+| stability (0 and 70 C, 1.6 pF) | ≤ 0.6 mV | 1.33 mV (ff_hot, 0 C) | missed |
+| stability_mismatch (4 samples, tt) | ≤ 0.6 mV | 0.29 mV | met |
+| startup | ≤ 4000 ns | 8001 ns (every corner, not settled within the record) | missed |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
+| model_agreement, logic flow rows | | not built | open |
+| dynamic_range (stretch) | ≥ 63 dB | 54.8 dB (ff_hot) | missed |
+
+Every missed or open row stands in `signoff/pending` with its reason. The
+datasheet (`doc/datasheet.rst`) gives every corner.
 
 ## Ports
 
@@ -74,3 +102,24 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Each figure in this document names the run that made it and whether it comes
 from the schematic, an extracted layout or the model.
+
+## Documents
+
+| File | Contents |
+|---|---|
+| `doc/datasheet.rst` | operating conditions, transfer, results at every corner, plots |
+| `doc/design_review.rst` | faults found in the plan, their fixes and the benches that cover them |
+| `doc/design_notes.rst` | design failures met while designing, with cause and fix |
+| `doc/timing.rst` | core time of the benches |
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file (ringamp, autozero, bias, excitation, cmservo, caldac, hold, comparator, phases) and the parents `lomrin_analog` and `lomrin` |
+| `rtl/` | the sequencer and SAR, `lomrin_ctrl.sv` |
+| `benches/` | the signoff benches as plain ngspice decks, with the bench fixture (sensor, reference current, clock, loads) |
+| `scripts/` | Tcl post-processing of the benches, the logic bench, datasheet and plot scripts |
+| `tb/` | each block's own testbench and the sequencer's Icarus testbenches |
+| `tests/` | tests of the measurement code (`tests/run.tcl`) and the planted faults (`tests/faults/`) |
+| `signoff/` | the configuration, the locked limits and the pending list |
