@@ -64,7 +64,8 @@ bench does not meet its limit yet is listed in ``signoff/pending``.
      - Mismatch rows at tt on the two edge baselines only, linearity as one
        run a corner stepping the sensor, faults on short rows, at most 5
        core-minutes for a whole-circuit run.
-     - the timed run of each bench in ``doc/timing.rst``
+     - the timed runs in ``doc/timing.rst``; a whole-circuit run still takes
+       about 6 core-minutes
    * - 7
      - Power-down between the comparator strobe and the bit decision loses
        the latch and the held sample, so a wrong MSB is kept and the residual
