@@ -29,5 +29,6 @@ The other benches (linearity, settle, noise, supply, powerdown, startup, logic)
 were not timed one by one. ``make timing`` runs each bench once at tt and
 prints its core time.
 
-The whole ``.ci/run`` took about 36 minutes of wall time on 8 cores. Its
-specification rows took 1508 s and its planted faults 480 s, run alongside.
+The whole ``.ci/run`` took 29 to 36 minutes of wall time on 8 cores. In the
+last run its specification rows took 1272 s, with the planted faults run
+alongside.
