@@ -24,8 +24,8 @@ xload outp outn 0 adc_load
 xgain 0 mim_probe w=24.34 l=24.34
 
 * ngspice drops trtol to 1 whenever an A device is present, which takes 2.6
-* times the time points of the analog part alone. xtrtol=3 keeps the figures
-* within 0.02 % of full scale of a trtol=1 run, while 4 already moves them further.
+* times the time points of the analog part alone. At tt, xtrtol=3 kept the figures
+* within 0.02 % of full scale of a trtol=1 run, while 4 moved them further.
 .option xtrtol=3 klu
 .save v(outp) v(outn) v(clk) v(done) v(rst_n) v(step) i(v.xgain.vsense)
 
