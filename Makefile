@@ -3,7 +3,7 @@ CONFIG := signoff/lomrin.toml
 LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
-.PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean
+.PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean crossed
 
 all: logic
 
@@ -60,3 +60,7 @@ plots:
 
 clean:
 	rm -rf build
+
+# block testbenches at the crossings of supply, temperature, process and res/cap
+crossed:
+	tclsh scripts/crossed_corners.tcl build/crossed doc/crossed_corners.rst 2
