@@ -3,7 +3,7 @@ CONFIG := signoff/lomrin.toml
 LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
-.PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean crossed
+.PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean crossed tolerance
 
 all: logic
 
@@ -64,3 +64,9 @@ clean:
 # block testbenches at the crossings of supply, temperature, process and res/cap
 crossed:
 	tclsh scripts/crossed_corners.tcl build/crossed doc/crossed_corners.rst 2
+
+# each judged bench as set and with half its tolerance, at its worst corner
+TOLERANCE_RUNS := linearity:ff_hot:sensor=1.6p settle:ss_cold stability:ff_hot:temp=0,sensor=1.6p calibrate:tt:baseline=0.8p
+
+tolerance: logic
+	tclsh scripts/tolerance.tcl doc/tolerance.rst $(TOLERANCE_RUNS)
