@@ -3,7 +3,8 @@ CONFIG := signoff/lomrin.toml
 LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
-.PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean
+.PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean \
+	layout drc lvs extract layout-signoff layout-plot
 
 all: logic
 
@@ -57,6 +58,34 @@ datasheet:
 
 plots:
 	tclsh scripts/plots.tcl $(RUN) doc/plots
+
+# ring amplifier layout, drawn from the netlist by the kit's generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CONFIG := signoff/ringamp.toml
+
+layout: build/layout/ringamp.gds
+
+build/layout/ringamp.gds: layout/ringamp.tcl spice/ringamp.spice
+	mkdir -p $(dir $@)
+	$(MAGIC) $< < /dev/null > build/layout/ringamp.log 2>&1 || (tail -20 build/layout/ringamp.log; false)
+	@grep -E '^(ringamp|floorplan):' build/layout/ringamp.log
+
+drc: layout
+	signoff run $(LAYOUT_CONFIG) --only drc
+
+lvs: layout
+	signoff run $(LAYOUT_CONFIG) --only lvs
+
+extract: layout
+	signoff extract $(LAYOUT_CONFIG) ringamp
+
+layout-signoff: layout
+	signoff run $(LAYOUT_CONFIG)
+
+layout-plot: doc/plots/ringamp_layout.png
+
+doc/plots/ringamp_layout.png: build/layout/ringamp.gds doc/plots/ringamp_layout.py
+	klayout -zz -r doc/plots/ringamp_layout.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build
