@@ -26,6 +26,9 @@ set floorplan {
     cmfb    c   {xcsp xcsn}
 }
 
+# nets whose trunks are placed first, nearest their pins
+set trunk_order {cpp cpn cnp cnn cbp cbn xp xn}
+
 # spacing
 set device_gap 200
 set hv_gap 600
@@ -473,24 +476,48 @@ foreach row $layout_rows {
     incr row_index
 }
 
-# nets in more than one channel get a metal4 trunk right of the rows
-set right -1e9
-foreach row $layout_rows {
-    set right [expr {max($right, [dict get $row right] + 400)}]
-}
+# nets in more than one channel get a metal4 trunk over the rows, as near the middle of
+# their pins as the other trunks allow, the second-stage nodes first
 set spread [dict create]
+set centre [dict create]
+set reach [dict create]
 foreach channel $channels {
-    foreach net [dict keys [dict get $channel tracks]] {
+    dict for {net track} [dict get $channel tracks] {
         dict incr spread $net
+        dict lappend reach $net $track
     }
+    foreach pin [dict get $channel pins] {
+        dict lappend centre [lindex $pin 0] [lindex $pin 1]
+    }
+}
+set trunked {}
+foreach net $trunk_order {
+    if {[dict exists $spread $net] && [dict get $spread $net] > 1} { lappend trunked $net }
+}
+foreach net [lsort [dict keys $spread]] {
+    if {[dict get $spread $net] > 1 && $net ni $trunked} { lappend trunked $net }
 }
 set trunks [dict create]
-set trunk_x [expr {$right + 400}]
-foreach net [lsort [dict keys $spread]] {
-    if {[dict get $spread $net] > 1} {
-        dict set trunks $net $trunk_x
-        incr trunk_x $trunk_pitch
+set taken {}
+foreach net $trunked {
+    set xs [lsort -integer [dict get $centre $net]]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    set low [tcl::mathfunc::min {*}[dict get $reach $net]]
+    set high [tcl::mathfunc::max {*}[dict get $reach $net]]
+    for {set k 0} {1} {incr k} {
+        set x [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]
+        set free 1
+        foreach other $taken {
+            lassign $other ox olow ohigh
+            if {abs($x - $ox) < $trunk_pitch && $low <= $ohigh + $track_pitch && $olow <= $high + $track_pitch} {
+                set free 0
+                break
+            }
+        }
+        if {$free} break
     }
+    dict set trunks $net $x
+    lappend taken [list $x $low $high]
 }
 
 # draw
@@ -564,8 +591,15 @@ foreach channel $channels {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 60}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 60}]
         if {[dict exists $trunks $net]} {
-            set x2 [expr {[dict get $trunks $net] + 60}]
-            via3 [dict get $trunks $net] $track
+            set trunk [dict get $trunks $net]
+            set x1 [expr {min($x1, $trunk - 60)}]
+            set x2 [expr {max($x2, $trunk + 60)}]
+            via3 $trunk $track
+        }
+        if {$x2 - $x1 < 200} {
+            set grow [expr {(200 - ($x2 - $x1)) / 2}]
+            set x1 [expr {$x1 - $grow}]
+            set x2 [expr {$x2 + $grow}]
         }
         set half [expr {$track_width / 2}]
         rect metal3 $x1 [expr {$track - $half}] $x2 [expr {$track + $half}]
