@@ -14,17 +14,21 @@ set floorplan {
     nbias   n   {xpdn xrepen xreptn xrepinn xen xrep2n xrep2en xswctn}
     ntail   n   {dummy xtn0 xtn1 xtn2 xtn3 xtn4 xtn5 xtn6 xtn7 dummy}
     ninput  n   {dummy xinnp0 xinnn0 xinnp1 xinnn1 xinnn2 xinnp2 xinnn3 xinnp3 dummy}
-    nswitch n   {xswcpn xswopn xrbswpn xs2np xs2nn xrbswnn xswonn xswcnn}
-    rb      r   {xrbp xrdp xrep2a xrep2b xrdn xrbn}
-    nout    hvn {xs3np xs3nn}
-    pout    hvp {xs3pp xs3pn}
-    pswitch p   {xswctp xswcpp xswopp xcppoff xrbswpp xs2pp xxpoff xxnoff xs2pn xrbswnp xcpnoff xswonp xswcnp xctloff}
-    ptriode p   {dummy xtrip0 xtrip1 xtrin0 xtrin1 xtrin2 xtrin3 xtrip2 xtrip3 dummy}
     pinput  p   {dummy xinpp0 xinpn0 xinpp1 xinpn1 xinpn2 xinpp2 xinpn3 xinpp3 dummy}
-    ptail   p   {dummy xbias xtp0 xtp1 xtpc0 xtp2 xtp3 xtpc1 xtp4 xtp5 xreptp dummy}
-    pbias   p   {xpdp xbiasoff xreptri xrepinp xrep2p}
+    ptail   p   {dummy xtrip0 xtrin0 xtp0 xtp1 xtpc0 xtp2 xtrip1 xtrin1
+                 xtrin2 xtrip2 xtp3 xtpc1 xtp4 xtp5 xtrin3 xtrip3 dummy}
+    pbias   p   {xpdp xbias xbiasoff xreptp xreptri xrepinp xrep2p}
+    rd      r   {xrep2a xrdp xrdn xrep2b}
+    nout    hvn {xs3np xs3nn}
+    nswitch n   {xswcpn xswopn xrbswpn xs2np xs2nn xrbswnn xswonn xswcnn}
+    pswitch p   {xswctp xswcpp xswopp xcppoff xrbswpp xs2pp xxpoff xxnoff xs2pn xrbswnp xcpnoff xswonp xswcnp xctloff}
+    rb      r   {xrbp xrbn}
+    pout    hvp {xs3pp xs3pn}
     cmfb    c   {xcsp xcsn}
 }
+
+# rows drawn upside down, so that their drains and sources face the row below
+set flipped {ninput ptail pswitch}
 
 # nets whose trunks are placed first, nearest their pins
 set trunk_order {cpp cpn cnp cnn cbp cbn xp xn}
@@ -85,6 +89,7 @@ proc read_netlist {path name} {
 # generator and its parameters for one device
 proc generator {device} {
     set model [dict get $device model]
+    set top [expr {[dict exists $device flip] && [dict get $device flip]}]
     set params [dict get $device params]
     if {[string match *fet* $model]} {
         foreach key {ad as pd ps mult} { dict unset params $key }
@@ -92,7 +97,7 @@ proc generator {device} {
             error "$model: draw matched devices one by one, not with m"
         }
         return [list $model [list w [dict get $params w] l [dict get $params l] \
-            nf 1 m 1 topc 0 botc 1 guard 1]]
+            nf 1 m 1 topc $top botc [expr {!$top}] guard 1]]
     }
     if {[string match *res_high_po* $model]} {
         return [list $model [list l [dict get $params l]]]
@@ -190,16 +195,25 @@ proc cell_geometry {model path} {
     }
     set pins {}
     if {[string match *fet* $model]} {
-        set metal [lsort -real -index 1 [clusters [layer_rects $shapes {metal1 viali}]]]
+        set metal [lsort -real -index 0 [clusters [layer_rects $shapes {metal1 viali}]]]
         if {[llength $metal] != 3} {
             error "$path: expected three terminals, found [llength $metal]"
         }
-        lassign [lindex $metal 0] x1 y1 x2 y2
-        set gate [list [expr {($x1 + $x2) / 2}] [expr {$y2 - 32}] gate]
-        set strips [lsort -real -index 0 [lrange $metal 1 2]]
-        foreach strip $strips {
-            lassign $strip x1 y1 x2 y2
-            lappend pins [list [expr {($x1 + $x2) / 2}] [expr {$y2 - 32}] up]
+        lassign [lindex $metal 1] x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]
+        lassign [lindex $metal 0] - sy1 - sy2
+        # gate contact at the bottom: strips leave upwards, the gate downwards
+        if {$y2 < $sy2} {
+            set gate [list $x [expr {$y2 - 32}] down]
+            set out up
+        } else {
+            set gate [list $x [expr {$y1 + 32}] up]
+            set out down
+        }
+        foreach index {0 2} {
+            lassign [lindex $metal $index] x1 y1 x2 y2
+            set y [expr {$out eq "up" ? $y2 - 32 : $y1 + 32}]
+            lappend pins [list [expr {($x1 + $x2) / 2}] $y $out]
         }
         # drain, gate, source in netlist order
         set pins [list [lindex $pins 0] $gate [lindex $pins 1]]
@@ -320,6 +334,9 @@ foreach {row well members} $rows {
         lappend resolved $dummy
     }
     lappend rows_resolved $row $well $resolved
+    if {$row in $flipped} {
+        foreach name $resolved { dict set devices $name flip 1 }
+    }
 }
 set rows $rows_resolved
 
