@@ -17,11 +17,11 @@ set floorplan {
     pinput  p   {dummy xinpp0 xinpn0 xinpp1 xinpn1 xinpn2 xinpp2 xinpn3 xinpp3 dummy}
     ptail   p   {dummy xtrip0 xtrin0 xtp0 xtp1 xtpc0 xtp2 xtrip1 xtrin1
                  xtrin2 xtrip2 xtp3 xtpc1 xtp4 xtp5 xtrin3 xtrip3 dummy}
-    pbias   p   {xpdp xbias xbiasoff xreptp xreptri xrepinp xrep2p}
+    pbias   p   {xxpoff xpdp xbias xbiasoff xreptp xreptri xrepinp xrep2p xxnoff}
     rd      r   {xrep2a xrdp xrdn xrep2b}
     nout    hvn {xs3np xs3nn}
     nswitch n   {xswcpn xswopn xrbswpn xs2np xs2nn xrbswnn xswonn xswcnn}
-    pswitch p   {xswctp xswcpp xswopp xcppoff xrbswpp xs2pp xxpoff xxnoff xs2pn xrbswnp xcpnoff xswonp xswcnp xctloff}
+    pswitch p   {xswctp xswcpp xswopp xcppoff xrbswpp xs2pp xs2pn xrbswnp xcpnoff xswonp xswcnp xctloff}
     rb      r   {xrbp xrbn}
     pout    hvp {xs3pp xs3pn}
     cmfb    c   {xcsp xcsn}
@@ -32,6 +32,11 @@ set flipped {ninput ptail pswitch}
 
 # nets whose trunks are placed first, nearest their pins
 set trunk_order {cpp cpn cnp cnn cbp cbn xp xn}
+
+# the second-stage nodes are kept away from the nodes that drive them and from the outputs,
+# whose coupling they would see multiplied by the stage gain
+set quiet {cpp cpn cnp cnn cbp cbn}
+set loud {xp xn OP ON}
 
 # spacing
 set device_gap 200
@@ -432,6 +437,23 @@ proc row_pins {row} {
     return $pins
 }
 
+# second-stage nodes at one edge of a channel and the nodes that drive them at the other
+proc track_order {nets} {
+    set first {}
+    set middle {}
+    set last {}
+    foreach net [lsort $nets] {
+        if {$net in $::quiet} {
+            lappend first $net
+        } elseif {$net in $::loud} {
+            lappend last $net
+        } else {
+            lappend middle $net
+        }
+    }
+    return [concat $first $middle $last]
+}
+
 # vertical stack: gate channel, row, drain and source channel
 set y 0
 set channels {}
@@ -452,8 +474,8 @@ foreach row $layout_rows {
             if {$net ni $down} { lappend down $net }
         }
     }
-    set down [lsort $down]
-    set up [lsort $up]
+    set down [track_order $down]
+    set up [track_order $up]
 
     set first [expr {$y + $channel_margin + $track_pitch / 2}]
     set tracks [dict create]
@@ -525,8 +547,9 @@ foreach net $trunked {
         set x [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]
         set free 1
         foreach other $taken {
-            lassign $other ox olow ohigh
-            if {abs($x - $ox) < $trunk_pitch && $low <= $ohigh + $track_pitch && $olow <= $high + $track_pitch} {
+            lassign $other ox olow ohigh onet
+            set apart [expr {($net in $quiet && $onet in $loud) || ($net in $loud && $onet in $quiet) ? 4 : 1}]
+            if {abs($x - $ox) < $apart * $trunk_pitch && $low <= $ohigh + $track_pitch && $olow <= $high + $track_pitch} {
                 set free 0
                 break
             }
@@ -534,7 +557,7 @@ foreach net $trunked {
         if {$free} break
     }
     dict set trunks $net $x
-    lappend taken [list $x $low $high]
+    lappend taken [list $x $low $high $net]
 }
 
 # draw
