@@ -21,14 +21,17 @@ set floorplan {
     rd      r   {xrep2a xrdp xrdn xrep2b}
     nout    hvn {xs3np xs3nn}
     nswitch n   {xswcpn xswopn xrbswpn xs2np xs2nn xrbswnn xswonn xswcnn}
-    pswitch p   {xswctp xswcpp xswopp xcppoff xrbswpp xs2pp xs2pn xrbswnp xcpnoff xswonp xswcnp xctloff}
     rb      r   {xrbp xrbn}
+    pswitch p   {xswctp xswcpp xswopp xcppoff xrbswpp xs2pp xs2pn xrbswnp xcpnoff xswonp xswcnp xctloff}
     pout    hvp {xs3pp xs3pn}
     cmfb    c   {xcsp xcsn}
 }
 
 # rows drawn upside down, so that their drains and sources face the row below
-set flipped {ninput ptail pswitch}
+set flipped {ninput ptail nout pswitch}
+
+# resistor rows drawn lengthwise, so that both ends reach the channel above
+set turned {rb}
 
 # nets whose trunks are placed first, nearest their pins
 set trunk_order {cpp cpn cnp cnn cbp cbn xp xn}
@@ -105,7 +108,8 @@ proc generator {device} {
             nf 1 m 1 topc $top botc [expr {!$top}] guard 1]]
     }
     if {[string match *res_high_po* $model]} {
-        return [list $model [list l [dict get $params l]]]
+        set turn [expr {[dict exists $device turn] ? [dict get $device turn] : 0}]
+        return [list $model [list l [dict get $params l]] $turn]
     }
     if {[string match *cap_mim* $model]} {
         return [list $model [list w [dict get $params w] l [dict get $params l]]]
@@ -185,8 +189,21 @@ proc layer_rects {shapes layers} {
 
 # geometry of one generated cell: extent, ring bottom, well and pins
 # a pin is {x y side} in cell coordinates, side up or down
-proc cell_geometry {model path} {
+proc cell_geometry {model path {turn 0}} {
     lassign [read_shapes $path] shapes fixed
+    if {$turn == 90} {
+        # quarter turn clockwise, as Magic places the cell
+        set turned [dict create]
+        dict for {layer rects} $shapes {
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2
+                dict lappend turned $layer [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+            }
+        }
+        set shapes $turned
+        lassign $fixed x1 y1 x2 y2
+        set fixed [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+    }
     set all {}
     dict for {layer rects} $shapes {
         set all [concat $all $rects]
@@ -222,6 +239,11 @@ proc cell_geometry {model path} {
         }
         # drain, gate, source in netlist order
         set pins [list [lindex $pins 0] $gate [lindex $pins 1]]
+    } elseif {[string match *res* $model] && $turn == 90} {
+        foreach end [clusters [layer_rects $shapes {metal1 viali}]] {
+            lassign $end x1 y1 x2 y2
+            lappend pins [list [expr {($x1 + $x2) / 2}] [expr {$y2 - 32}] up]
+        }
     } elseif {[string match *res* $model]} {
         set metal [lsort -real -index 1 [clusters [layer_rects $shapes {metal1 viali}]]]
         lassign [lindex $metal end] x1 y1 x2 y2
@@ -342,6 +364,9 @@ foreach {row well members} $rows {
     if {$row in $flipped} {
         foreach name $resolved { dict set devices $name flip 1 }
     }
+    if {$row in $turned} {
+        foreach name $resolved { dict set devices $name turn 90 }
+    }
 }
 set rows $rows_resolved
 
@@ -370,8 +395,13 @@ foreach def [dict values $celldefs] {
 }
 cellname filepath scratch $scratch
 writeall force
-dict for {key def} $celldefs {
-    dict set geometries $key [cell_geometry [lindex $key 0] $scratch/$def.mag]
+foreach {row well members} $rows {
+    foreach name $members {
+        set key [generator [dict get $devices $name]]
+        if {[dict exists $geometries $key]} continue
+        set def [dict get $celldefs [lrange $key 0 1]]
+        dict set geometries $key [cell_geometry [lindex $key 0] $scratch/$def.mag [lindex $key 2]]
+    }
 }
 
 # rows: x positions centred on the middle line, ring bottoms on one line
@@ -577,7 +607,11 @@ foreach row $layout_rows {
         set x [expr {int($ox + $fx1)}]
         set y [expr {int($oy + $base + $fy1)}]
         box values $x $y $x $y
-        set instance [getcell [dict get $celldefs $key]]
+        if {[lindex $key 2] == 90} {
+            getcell [dict get $celldefs [lrange $key 0 1]] 90
+        } else {
+            getcell [dict get $celldefs [lrange $key 0 1]]
+        }
         identify $name
         if {[dict get $geometry nwell] ne ""} {
             lassign [dict get $geometry nwell] a b c d
