@@ -63,11 +63,10 @@ plots:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CONFIG := signoff/ringamp.toml
 
-layout: build/layout/ringamp.gds
-
-build/layout/ringamp.gds: layout/ringamp.tcl spice/ringamp.spice
-	mkdir -p $(dir $@)
-	$(MAGIC) $< < /dev/null > build/layout/ringamp.log 2>&1 || (tail -20 build/layout/ringamp.log; false)
+# always redrawn, because it takes seconds and a patched copy must never keep a stale drawing
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/ringamp.tcl < /dev/null > build/layout/ringamp.log 2>&1 || (tail -20 build/layout/ringamp.log; false)
 	@grep -E '^(ringamp|floorplan):' build/layout/ringamp.log
 
 drc: layout
@@ -84,8 +83,8 @@ layout-signoff: layout
 
 layout-plot: doc/plots/ringamp_layout.png
 
-doc/plots/ringamp_layout.png: build/layout/ringamp.gds doc/plots/ringamp_layout.py
-	klayout -zz -r doc/plots/ringamp_layout.py -rd gds=$< -rd png=$@
+doc/plots/ringamp_layout.png: layout doc/plots/ringamp_layout.py
+	klayout -zz -r doc/plots/ringamp_layout.py -rd gds=build/layout/ringamp.gds -rd png=$@
 
 clean:
 	rm -rf build
