@@ -189,20 +189,26 @@ proc layer_rects {shapes layers} {
 
 # geometry of one generated cell: extent, ring bottom, well and pins
 # a pin is {x y side} in cell coordinates, side up or down
+proc turn_rect {rect turn} {
+    lassign $rect x1 y1 x2 y2
+    if {$turn == 90} {
+        return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+    }
+    return [list [expr {-$y2}] $x1 [expr {-$y1}] $x2]
+}
+
 proc cell_geometry {model path {turn 0}} {
     lassign [read_shapes $path] shapes fixed
-    if {$turn == 90} {
-        # quarter turn clockwise, as Magic places the cell
+    if {$turn ne "" && $turn != 0} {
+        # quarter turns clockwise, as Magic places the cell
         set turned [dict create]
         dict for {layer rects} $shapes {
             foreach rect $rects {
-                lassign $rect x1 y1 x2 y2
-                dict lappend turned $layer [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+                dict lappend turned $layer [turn_rect $rect $turn]
             }
         }
         set shapes $turned
-        lassign $fixed x1 y1 x2 y2
-        set fixed [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+        set fixed [turn_rect $fixed $turn]
     }
     set all {}
     dict for {layer rects} $shapes {
@@ -239,8 +245,11 @@ proc cell_geometry {model path {turn 0}} {
         }
         # drain, gate, source in netlist order
         set pins [list [lindex $pins 0] $gate [lindex $pins 1]]
-    } elseif {[string match *res* $model] && $turn == 90} {
-        foreach end [clusters [layer_rects $shapes {metal1 viali}]] {
+    } elseif {[string match *res* $model] && $turn ne "" && $turn != 0} {
+        # the upper end comes first, which a quarter turn clockwise puts on the right
+        set ends [lsort -real -index 0 [clusters [layer_rects $shapes {metal1 viali}]]]
+        if {$turn == 90} { set ends [lreverse $ends] }
+        foreach end $ends {
             lassign $end x1 y1 x2 y2
             lappend pins [list [expr {($x1 + $x2) / 2}] [expr {$y2 - 32}] up]
         }
@@ -364,8 +373,12 @@ foreach {row well members} $rows {
     if {$row in $flipped} {
         foreach name $resolved { dict set devices $name flip 1 }
     }
+    # the N half turned the other way, so that each resistor's first node faces the middle
     if {$row in $turned} {
-        foreach name $resolved { dict set devices $name turn 90 }
+        set half [expr {[llength $resolved] / 2}]
+        foreach name $resolved {
+            dict set devices $name turn [expr {[lsearch $resolved $name] < $half ? 90 : 270}]
+        }
     }
 }
 set rows $rows_resolved
@@ -607,8 +620,8 @@ foreach row $layout_rows {
         set x [expr {int($ox + $fx1)}]
         set y [expr {int($oy + $base + $fy1)}]
         box values $x $y $x $y
-        if {[lindex $key 2] == 90} {
-            getcell [dict get $celldefs [lrange $key 0 1]] 90
+        if {[lindex $key 2] ne "" && [lindex $key 2] != 0} {
+            getcell [dict get $celldefs [lrange $key 0 1]] [lindex $key 2]
         } else {
             getcell [dict get $celldefs [lrange $key 0 1]]
         }
