@@ -2,6 +2,7 @@
 # all coordinates are Magic internal units of 5 nm
 
 set netlist spice/ringamp.spice
+if {[info exists env(RINGAMP_NETLIST)]} { set netlist $env(RINGAMP_NETLIST) }
 set cell ringamp
 set output build/layout
 set scratch $output/cells
@@ -345,9 +346,21 @@ foreach name $order {
     dict lappend overflow $well $name
     puts "floorplan: $name placed in the overflow row"
 }
-dict for {well names} $overflow {
-    lappend rows overflow_$well $well $names
+# capacitors stay in the top row, so that no trunk has to pass their plates
+set lower {}
+set top {}
+foreach {row well members} $rows {
+    if {$well eq "c"} {
+        if {[dict exists $overflow c]} { set members [concat $members [dict get $overflow c]] }
+        lappend top $row $well $members
+    } else {
+        lappend lower $row $well $members
+    }
 }
+dict for {well names} $overflow {
+    if {$well ne "c"} { lappend lower overflow_$well $well $names }
+}
+set rows [concat $lower $top]
 
 # dummies copy the neighbour towards the middle of the row
 set rail {n VSS p VDD hvn VSS hvp VDD r VSS c VSS}
