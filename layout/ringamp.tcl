@@ -12,7 +12,7 @@ set scratch $output/cells
 # with the P half on the left mirrored by the N half on the right.
 # "dummy" is a copy of its neighbour with every terminal on the row's rail.
 set floorplan {
-    nbias   n   {xpdn xrepen xreptn xrepinn xen xrep2n xrep2en xswctn}
+    nbias   n   {xpdn xrepen xreptn xrepinn xen xrep2n xrep2en}
     ntail   n   {dummy xtn0 xtn1 xtn2 xtn3 xtn4 xtn5 xtn6 xtn7 dummy}
     ninput  n   {dummy xinnp0 xinnn0 xinnp1 xinnn1 xinnn2 xinnp2 xinnn3 xinnp3 dummy}
     pinput  p   {dummy xinpp0 xinpn0 xinpp1 xinpn1 xinpn2 xinpp2 xinpn3 xinpp3 dummy}
@@ -21,10 +21,12 @@ set floorplan {
     pbias   p   {xxpoff xpdp xbias xbiasoff xreptp xreptri xrepinp xrep2p xxnoff}
     rd      r   {xrep2a xrdp xrdn xrep2b}
     nout    hvn {xs3np xs3nn}
-    nswitch n   {xswcpn xswopn xrbswpn xs2np xs2nn xrbswnn xswonn xswcnn}
+    nswitch n   {xrbswpn xs2np xs2nn xrbswnn}
     rb      r   {xrbp xrbn}
-    pswitch p   {xswctp xswcpp xswopp xcppoff xrbswpp xs2pp xs2pn xrbswnp xcpnoff xswonp xswcnp xctloff}
+    pswitch p   {xcppoff xrbswpp xs2pp xs2pn xrbswnp xcpnoff}
     pout    hvp {xs3pp xs3pn}
+    ncmfb   n   {xswcpn xswopn xswctn xswonn xswcnn}
+    pcmfb   p   {xswctp xswcpp xswopp xswonp xswcnp xctloff}
     cmfb    c   {xcsp xcsn}
 }
 
