@@ -559,7 +559,6 @@ foreach row $layout_rows {
     lappend channels [dict create tracks $tracks pins {} row $row_index]
     set up_channel [expr {[llength $channels] - 1}]
 
-    set absolute {}
     foreach pin $pins {
         lassign $pin net x py side owner
         set pin [list $net $x [expr {$py + $base}] $side $owner]
