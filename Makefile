@@ -1,5 +1,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/lomrin.toml
+LAYOUT_CONFIG := signoff/ringamp.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
@@ -27,13 +29,18 @@ logic-bench:
 calibrate: logic
 	signoff sim $(CONFIG) calibrate --corner tt --at baseline=0.8p --samples 0
 
-signoff: logic
+signoff: logic layout
+	signoff run $(LAYOUT_CONFIG)
 	signoff run $(CONFIG)
 
-ci: logic test
+# every configuration runs, and any FAIL or ERROR fails the target
+ci: logic layout test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(LAYOUT_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -60,8 +67,6 @@ plots:
 	tclsh scripts/plots.tcl $(RUN) doc/plots
 
 # ring amplifier layout, drawn from the netlist by the kit's generators
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CONFIG := signoff/ringamp.toml
 
 # always redrawn, because it takes seconds and a patched copy must never keep a stale drawing
 layout:
