@@ -101,5 +101,5 @@ crossed:
 # each judged bench as set and with half its tolerance, at its worst corner
 TOLERANCE_RUNS := linearity:ff_hot:sensor=1.6p settle:ss_cold stability:ff_hot:temp=0,sensor=1.6p calibrate:tt:baseline=0.8p
 
-tolerance: logic
+tolerance: logic layout
 	tclsh scripts/tolerance.tcl doc/tolerance.rst $(TOLERANCE_RUNS)

@@ -23,10 +23,11 @@ xload outp outn 0 adc_load
 * kit MIM of the 1.2 pF feedback geometry
 xgain 0 mim_probe w=24.34 l=24.34
 
-* ngspice drops trtol to 1 whenever an A device is present, which takes 2.6
-* times the time points of the analog part alone. At tt, xtrtol=3 kept the figures
-* within 0.02 % of full scale of a trtol=1 run, while 4 moved them further.
-.option xtrtol=3 klu
+* ngspice drops trtol to 1 whenever an A device is present. xtrtol=7 restores
+* its own default for this bench, whose rows are judged at 4 % of full scale.
+* At tt it moved the residual and full-scale error by 0.07 % of full scale
+* against xtrtol=3 and took 60 % of the time.
+.option xtrtol=7 klu
 .save v(outp) v(outn) v(clk) v(done) v(rst_n) v(step) i(v.xgain.vsense)
 
 .tran 1n 16.3u 0 5n

@@ -21,6 +21,9 @@ xload outp outn 0 adc_load
 * kit MIM of the 1.2 pF feedback geometry
 xgain 0 mim_probe w=24.34 l=24.34
 
+* At the default reltol of 1e-3 single held samples jumped by up to 0.5 mV,
+* more than the INL limit. reltol=1e-4 and trtol=1 agreed within 30 uV.
+.option reltol=1e-4 klu
 .tran 1n 18.75u 0 5n
 .control
 set num_threads=1

@@ -20,6 +20,7 @@ xdut vdd 0 vcm iref clk pd exc inp inn outp outn d5 d4 d3 d2 d1 d0 hs trk q ckl 
 xload outp outn 0 adc_load
 
 * both rest values at their extremes, because the summing-node load sets the loop bandwidth
+.option klu
 .tran 0.5n 10.05u 0 1n
 .control
 set num_threads=1

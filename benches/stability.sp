@@ -17,6 +17,7 @@ xsensor exc inp inn step 0 mems_sensor rest={sensor} baseline={baseline}
 xdut vdd 0 vcm iref clk pd exc inp inn outp outn d5 d4 d3 d2 d1 d0 hs trk q ckl lomrin_analog
 xload outp outn 0 adc_load
 
+.option klu
 .tran 0.5n 10.05u 9u 2n
 .control
 set num_threads=1

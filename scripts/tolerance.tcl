@@ -110,10 +110,16 @@ proc bench_config {text bench deck name} {
     return "[join $kept \n]\n"
 }
 
+# signoff sim started in the background, read to its end later
+proc start_run {command} {
+    return [open "|[join $command] 2>@1" r]
+}
+
 # figures of the bench line that signoff sim prints, "BENCH CORNER ...: a=1, b=2";
 # it exits non-zero when a row misses, so only a missing line fails
-proc run_figures {command bench} {
-    catch {exec {*}$command 2>@1} output
+proc run_figures {pipe bench} {
+    set output [read $pipe]
+    catch {close $pipe}
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp "^$bench \[^:\]*: (.*)$" $line -> list]} {
@@ -126,7 +132,7 @@ proc run_figures {command bench} {
         }
     }
     if {[dict size $figures] == 0} {
-        error "no figures from [join $command]\n[string range $output end-2000 end]"
+        error "no figures from $bench\n[string range $output end-2000 end]"
     }
     return $figures
 }
@@ -150,8 +156,10 @@ foreach request $argv {
     foreach setting [split $settings ,] {
         if {$setting ne ""} { lappend command --at $setting }
     }
-    set as_set [run_figures [lreplace $command 2 2 $config] $bench]
-    set halved [run_figures [lreplace $command 2 2 $half_config] $bench]
+    set as_set_run [start_run [lreplace $command 2 2 $config]]
+    set halved_run [start_run [lreplace $command 2 2 $half_config]]
+    set as_set [run_figures $as_set_run $bench]
+    set halved [run_figures $halved_run $bench]
     dict for {figure value} $as_set {
         if {![dict exists $tenth $bench.$figure]} continue
         if {![dict exists $halved $figure]} {
