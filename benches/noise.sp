@@ -7,7 +7,7 @@ Lomrin output noise estimate
 * the phase-1 operating point, and the summing node's own capacitance to ground
 .param amplifier_input=0.12p summing_parasitic=0.07p
 
-* supplies and bench sources, clock held high for phase 1
+* supplies and bench sources, clock held high for phase 1 and low for phase 2
 vdd vdd 0 {vdd}
 vvcm vcmsource 0 dc {vcm} ac 1
 rvcm vcmsource vcm 100
@@ -24,11 +24,29 @@ xsensor exc inp inn step 0 mems_sensor rest={sensor} baseline={baseline}
 xdut vdd 0 vcm iref clk pd exc inp inn outp outn d5 d4 d3 d2 d1 d0 hs trk q ckl lomrin_analog
 xload outp outn 0 adc_load
 
+* phase-2 operating point
+* In phase 2 the summing nodes and the amplifier inputs have no DC path, and
+* ngspice finds no operating point. The summing nodes get 1 Tohm to VCM. Each
+* amplifier input gets 1 Gohm to its own inverting output, because the open
+* auto-zero switch leaks more than 1 nA at 70 C, which across 1 Tohm rails the
+* outputs. Both corners lie below 50 Hz, under the analysis band, and the
+* 1 Gohm noise, about 20 uV at the output, is kept in the estimate.
+rsummingp inp vcm 1T
+rsummingn inn vcm 1T
+rinputp xdut.ap xdut.aop 1G
+rinputn xdut.an xdut.aon 1G
+
+* clock gate latch
+* With CLK low the latch has two DC solutions, and ngspice may pick the
+* stopped one, which parks the circuit in phase 1. This pull-down picks the
+* running one, which is also the phase-1 state.
+rgated xdut.xphases.gated 0 10k
+
 * kit capacitors at this corner: feedback, Cref and array unit geometries
 xfeedback 0 mim_probe w=24.34 l=24.34
 xreference 0 mim_probe w=31.47 l=31.47
 xunit 0 mim_probe w=1.91 l=1.91
-xstorage 0 mim_probe w=22.21 l=22.21
+xstorage 0 mim_probe w=44.6 l=44.6
 
 * parameters read back in the control block
 vsensorvalue sensorvalue 0 {sensor}
@@ -114,6 +132,15 @@ noise v(frozenp, frozenn) vvcm dec 20 1k 20g 1
 setplot noise2
 let frozen = onoise_total
 print all > noise.contributions
-print frozen > noise.values
+
+* output at the hold instant, amplifier and every switch closed in phase 2
+alter vclk dc = 0
+noise v(outp, outn) vvcm dec 20 1k 20g 1
+setplot noise4
+print all > noise.amplification
+let amplification = onoise_total
+setplot noise2
+let amplification = noise4.amplification
+print frozen amplification > noise.values
 .endc
 .end

@@ -6,9 +6,10 @@ xcfp SP fp sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 xcfn SN fn sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
 * offset storage
-* 22.21 square, 1 pF: about 15 % lost to the amplifier input capacitance
-xccp SP AP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xccn SN AN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* 44.6 square, 4 pF: the switch noise frozen at the amplifier input falls to
+* about 0.3 of its power at 1 pF, and the input capacitance takes 3 % of the signal
+xccp SP AP sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xccn SN AN sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * summing-node reset
 * low-threshold switches throughout, because a standard pfet barely conducts at mid-rail at 1.62 V

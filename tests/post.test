@@ -85,18 +85,21 @@ test linearity-garbled {a garbled record fails} -setup {
     run_post linearity
 } -returnCodes error -match glob -result {*not a number*}
 
-# frozen total 300 uV, autozero switches 240 uV of it (144 and 192 uV), so the
-# amplifier adds 180 uV again at the hold instant; sub-terms and other cells
-# are listed too and must not be summed
-proc write_noise {frozen contributions {feedback 1.2e-12}} {
+# frozen 300 uV, 240 uV of it from the autozero cell (144 and 192 uV); phase 2
+# gives 200 uV at the output, 150 uV of it from the hold switches, which the
+# hold kT/C replaces. Sub-terms and other cells are listed and must not be summed.
+proc write_noise {frozen amplification contributions amplified {feedback 1.2e-12}} {
     set channel [open [file join $::scratch noise.values] w]
-    puts $channel "frozen = $frozen"
+    puts $channel "frozen = $frozen\namplification = $amplification"
     close $channel
     set channel [open [file join $::scratch noise.gains] w]
-    puts $channel "feedback = $feedback\nreference = 2e-12\nunit = 8.5e-15\nstorage = 1e-12\ngain_input = 6.0"
+    puts $channel "feedback = $feedback\nreference = 2e-12\nunit = 8.5e-15\nstorage = 4e-12\ngain_input = 6.0"
     close $channel
     set channel [open [file join $::scratch noise.contributions] w]
     puts $channel $contributions
+    close $channel
+    set channel [open [file join $::scratch noise.amplification] w]
+    puts $channel $amplified
     close $channel
 }
 set contributions [join {
@@ -107,59 +110,95 @@ set contributions [join {
     "onoise_total.m.xdut.xamp.xs2np.msky130_fd_pr__nfet_01v8 = 1.500000e-04"
     "onoise_total_r.xsensor.rleadp = 1.000000e-04"
 } \n]
+set amplified [join {
+    "onoise_total = 2.000000e-04"
+    "onoise_total.m.xdut.xhold.xswpn.msky130_fd_pr__nfet_01v8_lvt = 9.000000e-05"
+    "onoise_total.m.xdut.xhold.xswpn.msky130_fd_pr__nfet_01v8_lvt.id = 8.800000e-05"
+    "onoise_total.m.xdut.xhold.xswpp.msky130_fd_pr__pfet_01v8_lvt = 1.200000e-04"
+    "onoise_total.m.xdut.xamp.xs2np.msky130_fd_pr__nfet_01v8 = 1.000000e-04"
+    "onoise_total_rinputp = 5.000000e-05"
+} \n]
 
-test noise-known {300 uV frozen, 240 uV of it autozero, 27 C: 361.5 uV and 61.39 dB} -setup {
-    write_noise 3e-04 $contributions
+test noise-known {300 uV frozen, 200 uV in phase 2 less 150 uV of hold switches, 27 C: 340.3 uV and 61.92 dB} -setup {
+    write_noise 3e-04 2e-04 $contributions $amplified
     set ::env(SIGNOFF_TEMP) 27
 } -body {
     run_post noise
-} -result "frozen_uvrms = 300\noutput_uvrms = 361.508\ndynamic_range_db = 61.3904"
+} -result "frozen_uvrms = 300\namplification_uvrms = 200\noutput_uvrms = 340.276\ndynamic_range_db = 61.9161"
 
-test noise-hot {the hold term grows with temperature: 363.1 uV at 70 C} -setup {
-    write_noise 3e-04 $contributions
+test noise-hot {the hold term grows with temperature: 342.0 uV at 70 C} -setup {
+    write_noise 3e-04 2e-04 $contributions $amplified
     set ::env(SIGNOFF_TEMP) 70
 } -body {
     run_post noise
-} -result "frozen_uvrms = 300\noutput_uvrms = 363.147\ndynamic_range_db = 61.3511"
+} -result "frozen_uvrms = 300\namplification_uvrms = 200\noutput_uvrms = 342.017\ndynamic_range_db = 61.8718"
 
 test noise-missing-value {a value file without the frozen noise fails} -setup {
-    write_noise 3e-04 $contributions
+    write_noise 3e-04 2e-04 $contributions $amplified
     set channel [open [file join $scratch noise.values] w]
-    puts $channel "feedback = 1.2e-12"
+    puts $channel "amplification = 2e-04"
     close $channel
 } -body {
     run_post noise
 } -returnCodes error -match glob -result {*no value for frozen*}
 
+test noise-missing-amplification {a value file without the phase-2 noise fails} -setup {
+    write_noise 3e-04 2e-04 $contributions $amplified
+    set channel [open [file join $scratch noise.values] w]
+    puts $channel "frozen = 3e-04"
+    close $channel
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*no value for amplification*}
+
 test noise-stale-gain {a feedback capacitor far from 1.2 pF fails} -setup {
-    write_noise 3e-04 $contributions 2.4e-12
+    write_noise 3e-04 2e-04 $contributions $amplified 2.4e-12
 } -body {
     run_post noise
 } -returnCodes error -match glob -result {*not near 1.2 pF*}
 
 test noise-missing-contributions {a missing contribution file fails} -setup {
-    write_noise 3e-04 $contributions
+    write_noise 3e-04 2e-04 $contributions $amplified
     file delete [file join $scratch noise.contributions]
 } -body {
     run_post noise
-} -returnCodes error -match glob -result {*no contribution file*}
+} -returnCodes error -match glob -result {*no contribution file*noise.contributions*}
 
-test noise-no-autozero {contributions without the autozero cell fail} -setup {
-    write_noise 3e-04 "onoise_total.m.xdut.xamp.xs2np.msky130_fd_pr__nfet_01v8 = 1.5e-04"
+test noise-missing-amplified {a missing phase-2 contribution file fails} -setup {
+    write_noise 3e-04 2e-04 $contributions $amplified
+    file delete [file join $scratch noise.amplification]
 } -body {
     run_post noise
-} -returnCodes error -match glob -result {*no autozero device contributions*}
+} -returnCodes error -match glob -result {*no contribution file*noise.amplification*}
+
+test noise-no-autozero {contributions without the autozero cell fail} -setup {
+    write_noise 3e-04 2e-04 "onoise_total.m.xdut.xamp.xs2np.msky130_fd_pr__nfet_01v8 = 1.5e-04" $amplified
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*no xaz device contributions*}
+
+test noise-no-hold {phase-2 contributions without the hold cell fail} -setup {
+    write_noise 3e-04 2e-04 $contributions "onoise_total.m.xdut.xamp.xs2np.msky130_fd_pr__nfet_01v8 = 1.0e-04"
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*no xhold device contributions*}
 
 test noise-garbled-contribution {a garbled contribution fails} -setup {
-    write_noise 3e-04 "onoise_total.m.xdut.xaz.xazp2n.msky130_fd_pr__nfet_01v8_lvt = nan"
+    write_noise 3e-04 2e-04 "onoise_total.m.xdut.xaz.xazp2n.msky130_fd_pr__nfet_01v8_lvt = nan" $amplified
 } -body {
     run_post noise
 } -returnCodes error -match glob -result {*garbled line*}
 
 test noise-autozero-above-total {an autozero share above the total fails} -setup {
-    write_noise 1e-04 $contributions
+    write_noise 1e-04 2e-04 $contributions $amplified
 } -body {
     run_post noise
 } -returnCodes error -match glob -result {*exceeds the frozen total*}
+
+test noise-hold-above-total {a hold share above the phase-2 total fails} -setup {
+    write_noise 3e-04 1e-04 $contributions $amplified
+} -body {
+    run_post noise
+} -returnCodes error -match glob -result {*exceeds the amplification total*}
 
 cleanupTests

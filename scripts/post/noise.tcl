@@ -2,7 +2,9 @@ source [file join [file dirname [info script]] common.tcl]
 
 set kelvin [expr {273.15 + [environment SIGNOFF_TEMP]}]
 set kt [expr {1.380649e-23 * $kelvin}]
-set frozen [dict get [read_values [run_file noise.values] {frozen}] frozen]
+set values [read_values [run_file noise.values] {frozen amplification}]
+set frozen [dict get $values frozen]
+set amplification [dict get $values amplification]
 
 # probe gains come from transient measures, which keep a stale value when they fail
 set gains [read_values [run_file noise.gains] {feedback gain_input}]
@@ -15,10 +17,8 @@ if {$gain_input < 3 || $gain_input > 12} {
     error "frozen-charge gain at the amplifier input is $gain_input, expected about 6"
 }
 
-# share of the frozen noise from the autozero cell, whose reset, auto-zero and
-# CLA switches are all open at the hold instant. The Cf output switches, closed
-# only in phase 2, add a little there that this estimate does not cover.
-proc autozero_share {path} {
+# root sum of squares of one cell's device totals in a contribution listing
+proc cell_share {path cell} {
     if {![file readable $path]} {
         error "no contribution file $path"
     }
@@ -28,7 +28,7 @@ proc autozero_share {path} {
     set power 0.0
     set devices 0
     foreach line [split $text \n] {
-        if {![regexp {^\s*onoise_total\.m\.xdut\.xaz\.\w+\.\w+\s*=\s*(\S+)\s*$} $line -> value]} continue
+        if {![regexp "^\\s*onoise_total\\.m\\.xdut\\.$cell\\.\\w+\\.\\w+\\s*=\\s*(\\S+)\\s*\$" $line -> value]} continue
         if {![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "$path: garbled line: $line"
         }
@@ -36,26 +36,32 @@ proc autozero_share {path} {
         incr devices
     }
     if {$devices == 0} {
-        error "$path: no autozero device contributions"
+        error "$path: no $cell device contributions"
     }
     return [expr {sqrt($power)}]
 }
-set autozero [autozero_share [run_file noise.contributions]]
+
+# The frozen term is the charge error left on the summing nodes when phase 1
+# ends, already referred to the differential output, so the summing-node reset
+# needs no kT/C term of its own. Its contribution listing must hold the
+# autozero cell, whose switches set most of it.
+set autozero [cell_share [run_file noise.contributions] xaz]
 if {$autozero > $frozen * 1.001} {
     error "autozero share $autozero exceeds the frozen total $frozen"
 }
 
-# The frozen charge is already referred to the differential output and
-# includes the summing-node reset, so no separate reset kT/C is added.
-# ngspice finds no operating point for phase 2, whose summing nodes and
-# amplifier inputs float, so each device still acting at the hold instant is
-# taken to add again what it froze in phase 1. Low-frequency noise that
-# auto-zero cancels is kept in both terms, which errs high.
-set stored [expr {$frozen * $frozen}]
-set repeated [expr {max(0.0, $stored - $autozero * $autozero)}]
+# The amplification term is a .noise of the phase-2 network at OUTP and OUTN.
+# It holds the hold switches' own noise into the ADC load, which is replaced
+# by their kT/C on 1 pF, frozen when the hold opens.
+set hold_switches [cell_share [run_file noise.amplification] xhold]
+if {$hold_switches > $amplification * 1.001} {
+    error "hold share $hold_switches exceeds the amplification total $amplification"
+}
 set hold [expr {2 * $kt / 1e-12}]
-set output [expr {sqrt($stored + $repeated + $hold)}]
+set amplified [expr {$amplification * $amplification - $hold_switches * $hold_switches}]
+set output [expr {sqrt($frozen * $frozen + $amplified + $hold)}]
 
 measure::report frozen_uvrms [expr {1e6 * $frozen}]
+measure::report amplification_uvrms [expr {1e6 * $amplification}]
 measure::report output_uvrms [expr {1e6 * $output}]
 measure::report dynamic_range_db [expr {20 * log10(0.6 / sqrt(2) / $output)}]
