@@ -157,6 +157,57 @@ Common-mode servo too weak in the whole circuit
    full scale at +0.8 pF and 53 % at −0.8 pF. The phase-1 servo is kept until
    the start-up excursion of the faster one is removed.
 
+Common-mode servo two cycles behind its sample
+   The follower gate was sampled in phase 2 and held in phase 1, so an error
+   sampled at the end of phase 2 reached the Cref charge two cycles later.
+   With the summing nodes moving 0.22 V per volt of VTRIM at tt, the loop
+   gain was 0.19 and the error fell by only 0.8 a cycle. At release the
+   native follower also lifts VTRIM 0.22 V above the VCM preset, the output
+   common mode rises above 1.15 V, and the summing nodes stick at −38 to
+   −41 mV, where VTRIM moved 30 mV a cycle. The follower gate now tracks ctl
+   in late phase 1 and the integrator is 65 fF, so an error acts in the next
+   cycle with a gain of 0.45 to 0.75. The gate switch closes about 90 ns into
+   phase 1 (100 fF discharged by 1 µA inside cmservo), because the
+   integrator output enters phase 1 at its auto-zero level and kicks ctl by up
+   to 0.3 V. Tracking from the start of phase 1 would let VTRIM keep that
+   kick. Three 1 µA sinks on VTRIM in phase 1 let it follow a step down.
+
+Common-mode servo settling high
+   The integrator's auto-zero opened with phase 2, as the Cf output switches
+   open and kick the summing nodes by about 15 mV, and the sense capacitors
+   caught part of the kick. The auto-zero now opens at the early phase-2 edge
+   with the hold, which moved the settled summing-node common mode from 1.75
+   to 1.2 mV above VCM at tt. The rest of the offset (1.2 to 1.5 mV) is not
+   traced yet. Note that the VCM node itself sits 0.2 to 0.5 mV above the
+   source at the end of phase 1.
+
+Bias-ready reset of the servo
+   Holding the servo's reset switches until a bias-ready node (three 1 µA
+   sinks against a long pull-up on 1 pF) asserted made the start from the
+   supply ramp worse. It released before the ring amplifier had settled at
+   ss_cold, and at tt the release kicked fol_g to 1.83 V. It was removed.
+
+Switch noise frozen on CC
+   At the end of auto-zero the ring amplifier sits in its dead zone, so its
+   output no longer holds the input. The T-switch and CLA switch noise then
+   rings through the series loop of CLA and CC and is frozen on CC, and the
+   summing nodes carry it to the output with a gain of about 6. With 1 pF CC
+   this was 60 % of the frozen power (683 µV of the 775 µV estimate at
+   ff_hot). CC of 2, 4 and 8 pF gave frozen terms of 552, 479 and 440 µV. CC
+   is 4 pF, which also brought the ripple at ff_hot and 0 C from 1.33 to
+   0.70 mV and left the ss_cold settling at 202 ns.
+
+No phase-2 operating point for the noise estimate
+   With the clock low the summing nodes and the amplifier inputs have no DC
+   path. 1 TΩ from each amplifier input to its own output did not help,
+   because the open auto-zero switch leaks more than 1 nA at 70 C and the
+   outputs railed. The noise bench ties each amplifier input to its own
+   output through 1 GΩ (corner below 50 Hz) and the summing nodes to VCM
+   through 1 TΩ. The clock-gate latch also has two DC solutions with CLK low,
+   and at tt and ss_cold ngspice chose the stopped one, which parks the
+   circuit in phase 1 (8 µV instead of about 200 µV). A 10 kΩ pull-down on
+   the latch output in the bench picks the running state.
+
 Transient tolerance cut by the co-simulation
    ngspice reduces trtol from 7 to 1 whenever an XSPICE device is present,
    which took a whole-circuit run with the logic to about 13 core-minutes at

@@ -201,4 +201,65 @@ test noise-hold-above-total {a hold share above the phase-2 total fails} -setup 
     run_post noise
 } -returnCodes error -match glob -result {*exceeds the amplification total*}
 
+# start-up record: power-down from 9 to 10 us, a held output of 12 mV, and the
+# summing-node common mode (or the output) off by an offset until a given time
+# after the ramp and after the release
+proc startup_wave {t ramp_until release_until offset {channel common}} {
+    set pd [expr {$t >= 9.0e-6 && $t < 10.0e-6 ? 1.8 : 0.0}]
+    set off [expr {$t < $ramp_until || ($t >= 10.0e-6 && $t < $release_until) ? $offset : 0.0}]
+    set vod 0.012
+    set common 0.9
+    if {$channel eq "common"} {
+        set common [expr {0.9 + $off}]
+    } else {
+        set vod [expr {0.012 + $off}]
+    }
+    list $vod $common [clock_at $t 1.8] $pd
+}
+
+test startup-known {common mode 2.5 mV off until 2.6 us and until 11.6 us: ramp 3001 ns is the worse} -setup {
+    write_waves startup.dat 18.05e-6 {startup_wave $t 2.6e-6 11.6e-6 2.5e-3}
+} -body {
+    run_post startup
+} -result "ready_ns = 3001"
+
+test startup-release-worse {the release half is taken when it is the slower one: 3001.5 ns} -setup {
+    write_waves startup.dat 18.05e-6 {startup_wave $t 1.1e-6 12.6e-6 -2.5e-3}
+} -body {
+    run_post startup
+} -result "ready_ns = 3001.5"
+
+test startup-common-inside {a common-mode offset of 1.2 mV stays inside the 1.8 mV band} -setup {
+    write_waves startup.dat 18.05e-6 {startup_wave $t 2.6e-6 11.6e-6 1.2e-3}
+} -body {
+    run_post startup
+} -result "ready_ns = 501.5"
+
+test startup-output {a held output 1 mV off, read 200 ns into phase 1, delays the ready time to 2501 ns} -setup {
+    write_waves startup.dat 18.05e-6 {startup_wave $t 2.6e-6 11.6e-6 1e-3 vod}
+} -body {
+    run_post startup
+} -result "ready_ns = 2501"
+
+test startup-no-powerdown {a record without the power-down pulse fails} -setup {
+    write_waves startup.dat 18.05e-6 {lreplace [startup_wave $t 2.6e-6 11.6e-6 2.5e-3] 3 3 0.0}
+} -body {
+    run_post startup
+} -returnCodes error -match glob -result {*no fall crossing*}
+
+test startup-garbled {a garbled record fails} -setup {
+    write_waves startup.dat 18.05e-6 {startup_wave $t 2.6e-6 11.6e-6 2.5e-3}
+    set channel [open [file join $scratch startup.dat] a]
+    puts $channel "18.1e-6 0.012 18.1e-6 nan 18.1e-6 0 18.1e-6 0"
+    close $channel
+} -body {
+    run_post startup
+} -returnCodes error -match glob -result {*not a number*}
+
+test startup-missing {a missing record fails} -setup {
+    file delete [file join $scratch startup.dat]
+} -body {
+    run_post startup
+} -returnCodes error -match glob -result {*no waveform file*}
+
 cleanupTests
