@@ -117,3 +117,42 @@ bench does not meet its limit yet is listed in ``signoff/pending``.
      - The settle bench runs both rest values at 2.4 pF and at 1.6 pF and
        reports the slower.
      - settle, every corner
+
+Common-mode servo with one cycle of delay
+----------------------------------------
+
+The change of the servo's follower-gate timing (tracking in phase 1 instead
+of a phase-2 sample) was reviewed in the same way before it was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The integrator output enters phase 1 at its auto-zero level (VCM plus
+       offset) and kicks ctl by up to 0.33 V at 1.6 pF. A follower gate that
+       tracks ctl from the start of phase 1 lets VTRIM take most of the kick,
+       and its 4 µA sink cannot remove it before phase 1 ends, so the loop
+       gain falls back to 0.12 to 0.18.
+     - serious
+     - The follower-gate switch closes about 90 ns into phase 1, from a delay
+       inside cmservo, and the Cref plates recharge from the held gate.
+     - linearity at 1.6 pF, startup, every corner
+   * - 2
+     - No preset acts during a supply ramp with PD low. The integrator output
+       rises with the supply and VTRIM starts near 1.5 V, so the ramp half of
+       the start-up takes 5 to 6.5 µs.
+     - moderate
+     - A bias-ready hold of the reset switches was tried and made the start
+       worse. It was removed, and the ramp half still misses.
+     - startup, every corner
+   * - 3
+     - The supply note left out the third integrator tail unit.
+     - minor
+     - The servo draws 1 µA more continuously and 3 µA more in phase 1.
+     - supply at tt
