@@ -181,6 +181,18 @@ Common-mode servo settling high
    traced yet. Note that the VCM node itself sits 0.2 to 0.5 mV above the
    source at the end of phase 1.
 
+First sweep point after the rest position
+   With the one-cycle servo the summing-node common mode stays within 0.4 mV
+   across the sweep at ff_hot with 1.6 pF (2.0 to 2.4 mV above VCM), and the
+   held steps are even, but the first conversion after the jump from the
+   rest position to −FS still carries the ring amplifier's own
+   output-dependent common-mode shift, which the servo removes only one cycle
+   later. At ss_cold with 1.6 pF that conversion sits 2.9 mV lower in common
+   mode than the rest and its held step is 4 mV larger, so the end-point INL
+   is 0.63 % of full scale (0.30 % with the slow servo, whose shift spread
+   over the sweep as a bow). A servo that is fast after start-up and slow in
+   the background would remove both.
+
 Bias-ready reset of the servo
    Holding the servo's reset switches until a bias-ready node (three 1 µA
    sinks against a long pull-up on 1 pF) asserted made the start from the
