@@ -18,7 +18,7 @@ xdut vdd 0 vcm iref clk pd exc inp inn outp outn d5 d4 d3 d2 d1 d0 hs trk q ckl 
 xload outp outn 0 adc_load
 
 .option klu
-.tran 0.5n 10.05u 9u 2n
+.tran 0.5n 6.05u 5u 2n
 .control
 set num_threads=1
 run
