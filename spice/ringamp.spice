@@ -14,7 +14,7 @@ xbiasoff IBIAS pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * first-stage replica
 * one unit of each first-stage group below, so vrep is the input level at which the pmos and nmos tails carry equal current
 xreptp rtp IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xreptri rtp vrep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreptri rtp vrep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrepinp vrep vrep rtp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrepinn vrep vrep rtn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreptn rtn vrep ren VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -34,15 +34,16 @@ xtpc0 tp vctl VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 xtpc1 tp vctl VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * triode cmfb
-* 0.5/1 units: coarse, about 5 uA each, so the replica still sets the input common mode
-xtrip0 tp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrip1 tp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrip2 tp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrip3 tp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrin0 tp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrin1 tp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrin2 tp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrin3 tp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5/1.5 units: coarse, a few uA each, so the replica still sets the input common mode.
+* they also damp the phase-2 common-mode loop at ss. At 0.5/2 it oscillated there, and at 1/1 the first-stage common mode recovered so slowly that settling at ss took 200 ns.
+xtrip0 tp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrip1 tp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrip2 tp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrip3 tp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrin0 tp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrin1 tp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrin2 tp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtrin3 tp xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pairs
 * 8/0.35 pmos and 4/0.35 nmos units: 15 uA each in moderate inversion, 60 uA of current reuse per side
@@ -90,23 +91,24 @@ xrdn xn v2rep VSS sky130_fd_pr__res_high_po_0p35 l=3
 * copy of one second stage with its input tied to the middle of its rb
 * full size, because a half-size copy left the output common mode ringing at ss and 0 C
 xrep2p c2p v2rep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrep2a c2p v2rep VSS sky130_fd_pr__res_high_po_0p35 l=11
-xrep2b v2rep c2n VSS sky130_fd_pr__res_high_po_0p35 l=11
+xrep2a c2p v2rep VSS sky130_fd_pr__res_high_po_0p35 l=10
+xrep2b v2rep c2n VSS sky130_fd_pr__res_high_po_0p35 l=10
 xrep2n c2n v2rep c2e VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2/0.15: opens the replica in power-down
 xrep2en c2e pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stages
 * 1.5/1 and 4/0.5: about 16 uA at 1.8 V, trip point near the first stage's
-* rb 22 um of 0.35 um poly, about 21 kohm: 0.3 V of offset at 1.8 V, growing with VDD as the last-stage thresholds overlap more. 20 um rang past 150 ns at ss_cold and 24 um at ff_hot.
+* rb 20 um of 0.35 um poly, about 19 kohm: 0.3 V of offset at 1.8 V, growing with VDD as the last-stage thresholds overlap more.
+* with the saturated nmos tail, 22 um left the output common mode creeping at ff and held settling there at 150 ns.
 * 2/0.15 transmission gates in series with rb open in power-down, so both output devices turn off and the outputs float. An output held at a rail leaked 1.7 uA into VCM through the open low-threshold switches at 70 C.
 xs2pp cpp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrbp cpp cbp VSS sky130_fd_pr__res_high_po_0p35 l=22
+xrbp cpp cbp VSS sky130_fd_pr__res_high_po_0p35 l=20
 xrbswpn cbp pdb cnp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbswpp cbp PD cnp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2np cnp xp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2pn cpn xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrbn cpn cbn VSS sky130_fd_pr__res_high_po_0p35 l=22
+xrbn cpn cbn VSS sky130_fd_pr__res_high_po_0p35 l=20
 xrbswnn cbn pdb cnn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbswnp cbn PD cnn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2nn cnn xn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
