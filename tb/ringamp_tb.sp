@@ -53,6 +53,13 @@ crn cref sn 2p
 carp sp 0 0.6p
 carn sn 0 0.6p
 
+* common-mode charge on the summing nodes in phase 2
+* off by default. cmk=-0.2 with ckick=1p stands in for the excitation and cref mismatch of the whole circuit, and vocm_v then shows how far that charge moves the output common mode.
+.param cmk=0 ckick=1a
+vkick kick 0 pulse(0 {cmk} 255n 15n 15n 233n {period})
+ckickp kick sp {ckick}
+ckickn kick sn {ckick}
+
 * device under test
 xbias iref pd ira isrv vdd 0 bias
 visrv vddb isrv 0
@@ -107,6 +114,10 @@ let sum_cm_shift_mv = 1e3*(vsc2 - vsc1)
 * the sensor sees 0.9 V less the summing-node common-mode shift, which the cmservo removes in the full front end
 let gain_error_fixed_cm_pct = 100*((vpos - vneg)/2/vod_ideal_v/(1 - (vsc2 - vsc1)/0.9) - 1)
 let idd_ua = 1e6*iavg
-print settle_ns ripple_mv vod_pos_v vod_neg_v vod_ideal_v gain_error_pct gain_error_fixed_cm_pct offset_mv vocm_v vicm_v vicm_span_mv sum_cm_shift_mv idd_ua
+let ripple_p1_dm_mv = 1e3*rp1d
+let ripple_p1_cm_mv = 1e3*rp1c
+let ripple_p2_dm_mv = 1e3*rp2d
+let ripple_p2_cm_mv = 1e3*rp2c
+print settle_ns ripple_mv ripple_p1_dm_mv ripple_p1_cm_mv ripple_p2_dm_mv ripple_p2_cm_mv vod_pos_v vod_neg_v vod_ideal_v gain_error_pct gain_error_fixed_cm_pct offset_mv vocm_v vicm_v vicm_span_mv sum_cm_shift_mv idd_ua
 .endc
 .end
