@@ -52,6 +52,70 @@ Weak switched-capacitor CMFB
    Two of eight units with 0.2 pF sense capacitors give 0.929 V. Three units
    slowed settling at ss to 166 ns.
 
+Output common mode set by the summing-node charge
+   The 6/1 NMOS tail units sat in triode with 0.13 V across them, so the first
+   stage followed its input common mode. In phase 2 the output common mode
+   then took up the summing-node charge through Cf, about 6 V per volt, and
+   sat 220 mV high at ff_hot and 0 C, which also took the servo's error
+   signal away. Saturated 3/2 NMOS tail units (16/1 PMOS units for headroom
+   at ss) let the switched-capacitor CMFB set it, within 1 to 4 mV of VCM at
+   every corner in the stability bench.
+
+More steered tail units oscillate at ss
+   Steering four or eight tail units, or 0.3 pF sense capacitors, made the
+   phase-2 common mode oscillate at ss by 31 to 92 mV in the block
+   testbench, as did a triode CMFB weakened to 0.5/2 or 0.5/3. Two units on
+   0.2 pF are kept, with the triode devices at 0.5/1.5.
+
+High-threshold second stage
+   The kit's pfet_01v8_hvt needs about 1.55 V of gate drive for 10 µA at ss
+   and 1.62 V. The second-stage trip point fell to 0.37 V and the amplifier
+   oscillated, so the second stage keeps its low-threshold PMOS. At ff_hot
+   that device sits in triode, which caps the stage's gain near 18 and the
+   amplifier's effective gain at about 74 dB.
+
+Slow settling tail at ss_cold
+   After slewing, the first-stage output common mode recovers from a 0.47 V
+   excursion at the start of phase 2 with a time constant of about 60 ns,
+   and the two last stages, at different output levels, turn it into a
+   differential error. The saturated tail brought ss_cold from 202.5 to
+   193.8 ns, and RB of 20 µm with 0.5/1.5 triode devices to 163.1 ns. An NMOS
+   tail of 5/2 (205 ns), first-stage loads of 4 and 5 kΩ (158 and 213 ns in
+   the block testbench) and 1/1 triode devices (202 ns) were not kept.
+
+Phase-1 common-mode drift
+   With both tails saturated the auto-zero level of the outputs is held only
+   weakly (0.94 V at tt, 1.00 to 1.02 V at ff_hot) and drifts through the
+   last 40 ns of phase 1, which is now most of the ripple (0.81 mV at tt and
+   0 C, 0.70 mV at ff_hot and 0 C). A 5/2 NMOS tail gave 0.54 mV at tt but
+   205 ns at ss_cold. Holding the common mode in phase 1 as well is a change
+   of the common-mode control and waits for its review.
+
+Layout
+------
+
+MIM plates and short tracks
+   Metal3 near the capacitor plates broke capm.11 and capm.2b, and lone via
+   pads and one-pin tracks broke the minimum metal3 area. Plate connections
+   now come down 2 µm below the plates onto 0.5 µm pads, and every track is
+   at least 1 µm long.
+
+Wiring of the second-stage nodes
+   With every vertical metal4 trunk at one side of the cell the wiring came
+   to 1.28 pF, and the extracted settling at tt was 216.6 ns against 132.6 ns
+   on the schematic in the ring amplifier's own bench. Trunks now run over
+   the rows near their pins and the input pairs face their tails (124 to
+   129 ns at tt). At ss_cold the extracted settling stayed at 190 to 228 ns
+   over six floorplans: the 7 to 10 fF of routing on each second-stage node
+   (cpp, cpn, cnp, cnn, cbp, cbn), of which about 1.7 fF is the devices' own,
+   sets the slow tail. Removing that wiring from the extracted netlist gave
+   103 ns.
+
+Capacitor row below other rows
+   A resized test netlist put overflow rows above the capacitors, and the
+   trunks crossed the capacitor metal4 and shorted vctl to VDD. The capacitor
+   row is now always the top row.
+
 Calibration array, excitation, common-mode servo and hold
 ---------------------------------------------------------
 
@@ -223,11 +287,19 @@ No phase-2 operating point for the noise estimate
 Transient tolerance cut by the co-simulation
    ngspice reduces trtol from 7 to 1 whenever an XSPICE device is present,
    which took a whole-circuit run with the logic to about 13 core-minutes at
-   tt. The calibrate bench sets ``xtrtol=3``, which keeps its figures within
-   0.02 % of full scale of the trtol 1 run (5.8 core-minutes). Note that the
-   benches without the logic run at ngspice's default trtol of 7, which moved
-   held samples by up to 0.9 mV in the calibrate bench, so their linearity and
-   ripple figures carry that numerical error.
+   tt. The calibrate bench first set ``xtrtol=3`` (within 0.02 % of full
+   scale of the trtol 1 run). It now sets ``xtrtol=7``, which moved its
+   figures by 0.07 % of full scale at tt against a limit of 4 % and took 145
+   instead of 241 core-seconds.
+
+Numerical error in the held samples
+   At ngspice's default reltol of 1e-3 the linearity bench held single
+   samples up to 0.5 mV off their neighbours at tt with 2.4 pF, more than
+   the INL limit, and the INL read 0.084 %. reltol of 1e-4 and trtol of 1
+   each gave a smooth bow and agreed within 30 µV (0.048 and 0.045 %), while
+   Gear integration still left ±30 µV of scatter. The linearity bench runs at
+   reltol 1e-4 with KLU (567 core-seconds for 18.75 µs at tt, against 760
+   with the default sparse solver).
 
 Co-simulation time reversal
    When ngspice rejects a time point that Icarus has already reached, a few

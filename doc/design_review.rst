@@ -156,3 +156,78 @@ of a phase-2 sample) was reviewed in the same way before it was simulated.
      - minor
      - The servo draws 1 µA more continuously and 3 µA more in phase 1.
      - supply at tt
+
+Faults found in the first whole circuit
+---------------------------------------
+
+The first whole circuit was run with inner nodes saved in copies of its
+benches, and the block testbenches were run at the crossings of the
+specification's ranges (``make crossed``). The faults below were found that
+way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Linearity at ff_hot with 1.6 pF. The output common mode starts phase 2
+       at 1.51 V and VTRIM at 1.27 V, and both drift through the whole
+       record. The summing-node common mode moves by 13 mV across the sweep
+       and bows the INL to 0.85 % of full scale.
+     - serious
+     - The NMOS tail of the ring amplifier is saturated, so the
+       switched-capacitor CMFB sets the output common mode, and the servo
+       acts in the next cycle with a gain of 0.45 to 0.75. The summing-node
+       common mode then stays within 0.44 mV across the sweep at ff_hot.
+     - linearity inl and gain_error, every corner; startup
+   * - 2
+     - Linearity at tt with 2.4 pF at ngspice's default tolerance. Single
+       held samples sit up to 0.5 mV off their neighbours, more than the INL
+       limit.
+     - moderate
+     - The linearity bench runs at reltol 1e-4. Each judged bench was run
+       again with half its tolerance (``make tolerance``).
+     - ``doc/tolerance.rst``, outside CI
+   * - 3
+     - Settling at ss_cold. The output comes within 2 to 4.5 mV in 80 ns and
+       then creeps, because the amplifier enters its dead zone with a large
+       error and removes it in weak inversion, with the first-stage common
+       mode recovering over about 60 ns.
+     - serious
+     - Saturated NMOS tail, RB of 20 µm and 0.5/1.5 triode CMFB devices:
+       163 ns on the schematic. The extracted wiring of the second-stage
+       nodes slows it again. Still open.
+     - settle, ringamp_settling, every corner
+   * - 4
+     - Noise at ff_hot and 70 C. The auto-zero and CLA switch noise frozen
+       on the 1 pF CC, times a noise gain of about 6, is 60 % of the frozen
+       power, and the phase-2 term was not computed.
+     - serious
+     - CC of 4 pF, and the phase-2 term from a .noise of the phase-2
+       network: 474 to 529 µV. Storing the offset on the whole summing-node
+       capacitance would remove most of the rest and needs its own review.
+       Still open.
+     - noise at 70 C, every corner
+   * - 5
+     - Ring amplifier testbench at ff with res and cap high, 1.98 V and
+       70 C: settling 165 ns and ripple 0.66 mV with the first-cut
+       amplifier, where the locked corners passed.
+     - moderate
+     - Rerun on the present amplifier in ``doc/crossed_corners.rst``.
+     - ``make crossed``, outside CI
+   * - 6
+     - A conversion that follows a full-scale jump (rest to −FS) carries the
+       amplifier's output-dependent common-mode shift for one cycle, because
+       the servo corrects it a cycle later. At ss_cold with 1.6 pF that
+       conversion is 4 mV off, 0.67 % of full scale.
+     - moderate
+     - None yet. The linearity bench sweeps from −FS upward, one unit a
+       cycle, so its INL is the static transfer. A servo that is fast after
+       start-up and slow afterwards would remove the shift and needs its own
+       review.
+     - not covered by a bench row

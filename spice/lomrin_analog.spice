@@ -19,12 +19,9 @@ xhold aon aop OUTP OUTN p2e TRK PD VDD VSS hold
 xcomp OUTP OUTN ckc Q qb VDD VSS comparator
 
 * estimated wire loads
+* the ring amplifier's own wiring, up to its pins, comes from its extraction
 cwinp INP VSS 60f
 cwinn INN VSS 60f
-cwap ap VSS 10f
-cwan an VSS 10f
-cwaop aop VSS 30f
-cwaon aon VSS 30f
 cwoutp OUTP VSS 30f
 cwoutn OUTN VSS 30f
 cwvtrim vtrim VSS 20f
