@@ -52,20 +52,27 @@ Weak switched-capacitor CMFB
    Two of eight units with 0.2 pF sense capacitors give 0.929 V. Three units
    slowed settling at ss to 166 ns.
 
-Output common mode set by the summing-node charge
-   The 6/1 NMOS tail units sat in triode with 0.13 V across them, so the first
-   stage followed its input common mode. In phase 2 the output common mode
-   then took up the summing-node charge through Cf, about 6 V per volt, and
-   sat 220 mV high at ff_hot and 0 C, which also took the servo's error
-   signal away. Saturated 3/2 NMOS tail units (16/1 PMOS units for headroom
-   at ss) let the switched-capacitor CMFB set it, within 1 to 4 mV of VCM at
-   every corner in the stability bench.
+Saturated tail tried and not kept
+   The 6/1 NMOS tail units sit in triode with 0.13 V across them, so the
+   first stage follows its input common mode, and in phase 2 the output
+   common mode takes up the summing-node charge through Cf (220 mV high at
+   ff_hot and 0 C with the first-cut servo). Saturated 3/2 NMOS units with
+   16/1 PMOS units, RB of 20 µm and 0.5/1.5 triode devices held the phase-2
+   output common mode within 1 to 4 mV of VCM and gave 163 ns at ss_cold in
+   the schematic settle bench. In the whole circuit with the extracted
+   layout and the one-cycle servo the same amplifier settled in 214 ns at
+   ss_cold (186 ns with the first-cut sizes), its ripple at tt rose to
+   1.03 to 1.14 mV over the mismatch samples (0.21 to 0.47 mV), and the INL
+   at ss_cold with 1.6 pF was 0.46 % (0.18 %). With both tails saturated the
+   auto-zero level is held only weakly and drifts through the end of
+   phase 1. The first-cut sizes are kept. RB of 20 µm with 0.5/1.5 triode
+   devices on the first-cut tails gave 194 ns at ss_cold and was not kept
+   either.
 
 More steered tail units oscillate at ss
    Steering four or eight tail units, or 0.3 pF sense capacitors, made the
    phase-2 common mode oscillate at ss by 31 to 92 mV in the block
-   testbench, as did a triode CMFB weakened to 0.5/2 or 0.5/3. Two units on
-   0.2 pF are kept, with the triode devices at 0.5/1.5.
+   testbench, as did a triode CMFB weakened to 0.5/2 or 0.5/3.
 
 High-threshold second stage
    The kit's pfet_01v8_hvt needs about 1.55 V of gate drive for 10 µA at ss
@@ -73,23 +80,6 @@ High-threshold second stage
    oscillated, so the second stage keeps its low-threshold PMOS. At ff_hot
    that device sits in triode, which caps the stage's gain near 18 and the
    amplifier's effective gain at about 74 dB.
-
-Slow settling tail at ss_cold
-   After slewing, the first-stage output common mode recovers from a 0.47 V
-   excursion at the start of phase 2 with a time constant of about 60 ns,
-   and the two last stages, at different output levels, turn it into a
-   differential error. The saturated tail brought ss_cold from 202.5 to
-   193.8 ns, and RB of 20 µm with 0.5/1.5 triode devices to 163.1 ns. An NMOS
-   tail of 5/2 (205 ns), first-stage loads of 4 and 5 kΩ (158 and 213 ns in
-   the block testbench) and 1/1 triode devices (202 ns) were not kept.
-
-Phase-1 common-mode drift
-   With both tails saturated the auto-zero level of the outputs is held only
-   weakly (0.94 V at tt, 1.00 to 1.02 V at ff_hot) and drifts through the
-   last 40 ns of phase 1, which is now most of the ripple (0.81 mV at tt and
-   0 C, 0.70 mV at ff_hot and 0 C). A 5/2 NMOS tail gave 0.54 mV at tt but
-   205 ns at ss_cold. Holding the common mode in phase 1 as well is a change
-   of the common-mode control and waits for its review.
 
 Layout
 ------

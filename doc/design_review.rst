@@ -180,10 +180,11 @@ way.
        record. The summing-node common mode moves by 13 mV across the sweep
        and bows the INL to 0.85 % of full scale.
      - serious
-     - The NMOS tail of the ring amplifier is saturated, so the
-       switched-capacitor CMFB sets the output common mode, and the servo
-       acts in the next cycle with a gain of 0.45 to 0.75. The summing-node
-       common mode then stays within 0.44 mV across the sweep at ff_hot.
+     - The servo acts in the next cycle with a gain of 0.45 to 0.75, and
+       the summing-node common mode then stays within 0.44 mV across the
+       sweep at ff_hot, with the INL there at 0.008 % of full scale. The
+       summing nodes still sit 0.8 to 2.3 mV above VCM, which holds the gain
+       error at ff_hot near 0.35 %. Still open.
      - linearity inl and gain_error, every corner; startup
    * - 2
      - Linearity at tt with 2.4 pF at ngspice's default tolerance. Single
@@ -199,9 +200,10 @@ way.
        error and removes it in weak inversion, with the first-stage common
        mode recovering over about 60 ns.
      - serious
-     - Saturated NMOS tail, RB of 20 µm and 0.5/1.5 triode CMFB devices:
-       163 ns on the schematic. The extracted wiring of the second-stage
-       nodes slows it again. Still open.
+     - A saturated NMOS tail with RB of 20 µm and 0.5/1.5 triode devices gave
+       163 ns on the schematic but 214 ns extracted in the whole circuit, and
+       was not kept. The extracted wiring of the second-stage nodes sets the
+       tail (186 ns at ss_cold with the first-cut sizes). Still open.
      - settle, ringamp_settling, every corner
    * - 4
      - Noise at ff_hot and 70 C. The auto-zero and CLA switch noise frozen
