@@ -88,8 +88,8 @@ layout-signoff: layout
 
 layout-plot: doc/plots/ringamp_layout.png
 
-doc/plots/ringamp_layout.png: layout doc/plots/ringamp_layout.py
-	klayout -zz -r doc/plots/ringamp_layout.py -rd gds=build/layout/ringamp.gds -rd png=$@
+doc/plots/ringamp_layout.png: layout scripts/layout_plot.py
+	klayout -zz -r scripts/layout_plot.py -rd gds=build/layout/ringamp.gds -rd png=$@
 
 clean:
 	rm -rf build

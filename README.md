@@ -88,15 +88,29 @@ must close its switch with its capacitor already carrying the current sample.
 
 ## Use
 
-The tools are those of this machine: ngspice 45, Icarus Verilog, Tcl with
-tcllib, and `signoff`, the sign-off command of the design flow, which this
-project needs. Only a run whose last line reads SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The tools are those of this machine: ngspice 45, Icarus Verilog, Magic,
+Netgen, KLayout, Tcl with tcllib, and `signoff`, the sign-off command of the
+design flow, which this project needs. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+in `signoff/pending`.
+
+The ring amplifier is drawn (`layout/ringamp.tcl`, Magic from the kit's device
+generators). The script reads the device list and sizes from
+`spice/ringamp.spice` when it runs, so a resized netlist redraws without an
+edit. `signoff/ringamp.toml` checks the drawing (DRC, LVS, capacitance
+extraction) and holds its settling row, and every bench of
+`signoff/lomrin.toml` simulates that extraction in place of the schematic.
+The other blocks are simulated as schematics with estimated wire loads.
 
 | Command | What it does |
 |---|---|
 | `make calibrate` | the whole circuit with its logic, calibrating at a +0.8 pF baseline and converting at tt; prints its figures |
-| `make ci` | builds the logic, runs the measurement tests, prints the open items and runs `signoff run signoff/lomrin.toml` whole (the test command, also run by `.ci/run`) |
+| `make ci` | builds the logic and the layout, runs the measurement tests, prints the open items and runs `signoff run` whole on `signoff/ringamp.toml` and `signoff/lomrin.toml` (the test command, also run by `.ci/run`) |
+| `make layout` | draws the ring amplifier into `build/layout/ringamp.gds` |
+| `make drc`, `make lvs`, `make extract` | the sign-off command's DRC, LVS and extraction of the drawn ring amplifier |
+| `make layout-plot` | the layout picture of the datasheet |
+| `make crossed` | block testbenches at the crossings of supply, temperature, process and res/cap, into `doc/crossed_corners.rst` |
+| `make tolerance` | each judged bench as set and with half its tolerance, into `doc/tolerance.rst` |
 | `make blocks` | each block's own testbench at tt |
 | `make timing` | one run of each bench at tt, in core-seconds |
 
@@ -110,7 +124,9 @@ from the schematic, an extracted layout or the model.
 | `doc/datasheet.rst` | operating conditions, transfer, results at every corner, plots |
 | `doc/design_review.rst` | faults found in the plan, their fixes and the benches that cover them |
 | `doc/design_notes.rst` | design failures met while designing, with cause and fix |
-| `doc/timing.rst` | core time of the benches |
+| `doc/timing.rst` | core time of the benches and of CI |
+| `doc/crossed_corners.rst` | block testbenches at the crossed corners (generated) |
+| `doc/tolerance.rst` | the tolerance comparison of the judged benches (generated) |
 
 ## Layout of the sources
 
@@ -119,7 +135,8 @@ from the schematic, an extracted layout or the model.
 | `spice/` | one block a file (ringamp, autozero, bias, excitation, cmservo, caldac, hold, comparator, phases) and the parents `lomrin_analog` and `lomrin` |
 | `rtl/` | the sequencer and SAR, `lomrin_ctrl.sv` |
 | `benches/` | the signoff benches as plain ngspice decks, with the bench fixture (sensor, reference current, clock, loads) |
-| `scripts/` | Tcl post-processing of the benches, the logic bench, datasheet and plot scripts |
+| `scripts/` | Tcl post-processing of the benches, the logic bench, datasheet, plot, crossed-corner and tolerance scripts, and the KLayout macro (Python, as KLayout has no Tcl) that draws the layout picture |
 | `tb/` | each block's own testbench and the sequencer's Icarus testbenches |
 | `tests/` | tests of the measurement code (`tests/run.tcl`) and the planted faults (`tests/faults/`) |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the Magic script of the ring amplifier |
+| `signoff/` | the configurations, the locked limits and the pending list |
