@@ -55,10 +55,13 @@ Results
 -------
 
 The table gives the range of each figure at each corner, from the run named in
-its first line. Every figure is from the schematic with estimated wire loads.
-No layout has been drawn yet, so no figure is from an extracted netlist, and
-no figure is from the model, which is not built yet. The residual rows state
-the offset left after calibration at each baseline (−0.8, 0 and +0.8 pF).
+its first line. The ring amplifier is simulated from its extracted layout
+(capacitance only) in every bench, and the other blocks as schematics with
+estimated wire loads, so the Netlist column reads layout for every whole-circuit
+row. No figure is from the model, which is not built yet. The residual rows
+state the offset left after calibration at each baseline (−0.8, 0 and
++0.8 pF). Rows that miss their limit are listed, with the mechanism, in
+``signoff/pending``.
 
 .. include:: results.rst
 
@@ -73,4 +76,11 @@ conversions at rest, +FS and −FS.
 .. image:: plots/settling.png
 
 Distance of the held output from its final value during a −FS to +FS
-conversion at tt with both rest values at 2.4 pF.
+conversion at tt with both rest values at 2.4 pF (first-cut run, schematic).
+
+.. image:: plots/ringamp_layout.png
+
+Ring amplifier layout, 71 by 292 µm, drawn by ``make layout`` and pictured by
+``make layout-plot``. The capacitor row of the switched-capacitor CMFB is at
+the top, the input pairs and tails are interleaved with dummies at the row
+ends, and the P half of each row is mirrored by the N half.

@@ -291,8 +291,52 @@ Numerical error in the held samples
    reltol 1e-4 with KLU (567 core-seconds for 18.75 µs at tt, against 760
    with the default sparse solver).
 
+Comparator latch metastable at the operating point
+   With PD high from the start of the power-down bench, the operating point
+   at tt and 70 C left the comparator's output latch at its metastable point
+   (Q and QB at 0.81 V), which drew 29 µA, and a transient without noise
+   never leaves it. The bench now enters power-down after two running
+   cycles, as the part does in use (0.03 µA at tt, 0.23 µA at ff_hot).
+
 Co-simulation time reversal
    When ngspice rejects a time point that Icarus has already reached, a few
    picoseconds after a clock edge, the d_cosim shim prints an error and the
    run is void. With the sequencer at 100 ps precision the step back stays
    inside one tick and the message no longer appears.
+
+Rows still open
+---------------
+
+Each row below misses its limit after the attempts listed. Figures are from
+the whole circuit with the extracted ring amplifier unless a figure is marked
+as schematic.
+
+Settling at ss_cold
+   First cut 202.5 ns (schematic). Saturated NMOS tail 193.8 ns, with RB of
+   20 µm and 0.5/1.5 triode devices 163.1 ns (both schematic), 214 ns
+   extracted. RB of 20 µm on the first-cut tails 194 ns, RB of 22 and 24 µm
+   with the saturated tail 212 and 228 ns. Six floorplans of the layout gave
+   190 to 228 ns in the ring amplifier's own bench. The first-cut sizes give
+   186 ns.
+
+Ripple at ff_hot and 0 C
+   First cut 1.33 mV (schematic). CC of 4 pF 0.70 mV (schematic). The
+   saturated tail 0.70 mV on the schematic and 0.97 mV extracted, with 1 mV
+   at tt. The first-cut sizes with CC of 4 pF give 0.79 mV extracted.
+
+Noise
+   CC of 2, 4 and 8 pF gave 653, 529 and 491 µV at ff_hot (schematic). CC is
+   4 pF. Storing the offset on the whole summing-node capacitance is the
+   next step and needs its own review.
+
+Start-up from a supply ramp
+   The two-cycle servo never settled (8001 ns), a 50 fF integrator gave
+   about 3.5 µs at tt, the one-cycle servo 3.5 to 6 µs, and a bias-ready
+   reset made it worse.
+
+INL at ss_cold and gain error at ff_hot
+   The one-cycle servo brought the INL at ff_hot from 0.85 to 0.008 %, and
+   the sweep from −FS removed the common-mode shift of the jump from rest.
+   At ss_cold the held steps still alternate by about 1 mV. The summing nodes
+   sit 0.8 to 2.3 mV above VCM, which sets most of the gain error at ff_hot.
+

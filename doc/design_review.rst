@@ -220,7 +220,9 @@ way.
        70 C: settling 165 ns and ripple 0.66 mV with the first-cut
        amplifier, where the locked corners passed.
      - moderate
-     - Rerun on the present amplifier in ``doc/crossed_corners.rst``.
+     - The present amplifier misses there by little (150.2 ns, 0.614 mV)
+       and at ss with res and cap low (194.7 ns). Listed as open. The
+       supply crossings and the other blocks work.
      - ``make crossed``, outside CI
    * - 6
      - A conversion that follows a full-scale jump (rest to −FS) carries the

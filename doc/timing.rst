@@ -1,34 +1,102 @@
 Simulation time
 ===============
 
-A whole-circuit run with the logic must take at most 5 minutes of one core.
-The runs below were timed at tt with ``/usr/bin/time`` around ``signoff sim``
-(user plus system time), on a machine shared with other simulations.
+CI must finish within 120 minutes on a machine that may have only two cores,
+so the whole of ``.ci/run`` must stay within 150 core-minutes (user plus
+system time), and a whole-circuit run with the logic within 5 core-minutes.
+
+Whole of CI
+-----------
+
+CI_TOTAL_TEXT
+
+Single runs
+-----------
+
+Each run below was timed with ``/usr/bin/time`` around ``signoff sim`` (user
+plus system time), on a machine shared with other simulations. ``make
+timing`` was not run for this table.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Corner and conditions
      - Simulated
+     - Netlist
      - Core time
-     - Note
-   * - calibrate, +0.8 pF
+   * - calibrate, ``xtrtol=3``
+     - tt, +0.8 pF
      - 16.3 µs
+     - schematic
+     - 241 s
+   * - calibrate, ``xtrtol=7`` (as set)
+     - tt, +0.8 pF
+     - 16.3 µs
+     - schematic
+     - 145 s
+   * - calibrate, ``xtrtol=7``
+     - ff_hot, +0.8 pF
+     - 16.3 µs
+     - ring amplifier extracted
+     - 224 s
+   * - linearity, default reltol, sparse solver
+     - tt, 2.4 pF
+     - 18.75 µs
+     - schematic
+     - 296 s
+   * - linearity, reltol 1e-4, sparse solver
+     - tt, 2.4 pF
+     - 18.75 µs
+     - schematic
+     - 760 s
+   * - linearity, reltol 1e-4, KLU
+     - tt, 2.4 pF
+     - 18.75 µs
+     - schematic
+     - 565 s
+   * - linearity, reltol 1e-4, KLU (as set)
+     - ff_hot, 1.6 pF
+     - 14.75 µs
+     - ring amplifier extracted
+     - 597 s
+   * - linearity, as set
+     - ss_cold, 1.6 pF
+     - 14.75 µs
+     - ring amplifier extracted
+     - 666 s
+   * - settle, as set
+     - ss_cold, both rest values
+     - 2 × 8 µs
+     - ring amplifier extracted
      - 362 s
-     - ``make timing``; over the 5-minute budget, listed in ``signoff/pending``
-   * - calibrate, +0.8 pF, before ``xtrtol=3``
-     - 17.3 µs
-     - 776 s
-     - ngspice at trtol 1, which it sets for any XSPICE device
-   * - stability, six runs
-     - 10 µs each
-     - 1279 s in all
-     - about 213 s a run
+   * - stability, sparse solver
+     - tt, 27 C
+     - 10 µs
+     - schematic
+     - 184 s
+   * - stability, KLU
+     - tt, 27 C
+     - 10 µs
+     - schematic
+     - 156 s
+   * - stability, as set
+     - ff_hot, 0 C
+     - 6 µs
+     - ring amplifier extracted
+     - 121 s
+   * - startup, as set
+     - ff_hot
+     - 15 µs
+     - schematic
+     - 129 s
+   * - ``signoff run signoff/ringamp.toml``
+     - three corners, DRC, LVS, extraction and the layout fault
+     - 3 × 2 × 5 µs
+     - ring amplifier extracted
+     - 385 s
 
-The other benches (linearity, settle, noise, supply, powerdown, startup, logic)
-were not timed one by one. ``make timing`` runs each bench once at tt and
-prints its core time.
-
-The whole ``.ci/run`` took 29 to 36 minutes of wall time on 8 cores. In the
-last run its specification rows took 1272 s, with the planted faults run
-alongside.
+The extracted runs at ff_hot and ss_cold were made with the ring amplifier
+sized with saturated NMOS tails, which has the same device count as the
+netlist that is kept. KLU is set in the long benches except the noise bench,
+because ngspice's .noise fails with it.
