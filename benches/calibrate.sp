@@ -26,11 +26,12 @@ xgain 0 mim_probe w=24.34 l=24.34
 * ngspice drops trtol to 1 whenever an A device is present. xtrtol=7 restores
 * its own default for this bench, whose rows are judged at 4 % of full scale.
 * At tt it moved the residual and full-scale error by 0.07 % of full scale
-* against xtrtol=3 and took 60 % of the time.
+* against xtrtol=3 and took 60 % of the time, and a 10 ns maximum step moved
+* them by 0.04 % against 5 ns.
 .option xtrtol=7 klu
 .save v(outp) v(outn) v(clk) v(done) v(rst_n) v(step) i(v.xgain.vsense)
 
-.tran 1n 16.3u 0 5n
+.tran 1n 16.3u 0 10n
 .control
 set num_threads=1
 run
