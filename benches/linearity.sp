@@ -25,9 +25,10 @@ xload outp outn 0 adc_load
 xgain 0 mim_probe w=24.34 l=24.34
 
 * At the default reltol of 1e-3 single held samples jumped by up to 0.5 mV,
-* more than the INL limit. At tt reltol=2e-4 moved the INL by 0.0013 % of
-* full scale and the gain by 0.003 % against 1e-4.
-.option reltol=2e-4 klu
+* more than the INL limit. reltol=1e-4 and trtol=1 agreed within 30 uV at tt,
+* but at ss_cold, where the amplifier rests anywhere in its dead zone,
+* reltol=2e-4 still moved the INL by 0.05 % of full scale against 1e-4.
+.option reltol=1e-4 klu
 .tran 1n 14.75u 0 5n
 .control
 set num_threads=1
