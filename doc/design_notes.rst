@@ -289,7 +289,21 @@ Numerical error in the held samples
    each gave a smooth bow and agreed within 30 µV (0.048 and 0.045 %), while
    Gear integration still left ±30 µV of scatter. The linearity bench runs at
    reltol 1e-4 with KLU (567 core-seconds for 18.75 µs at tt, against 760
-   with the default sparse solver).
+   with the default sparse solver). At ss_cold with 2.4 pF, where the
+   amplifier rests anywhere in its dead zone, reltol 2e-4 moved the INL from
+   0.344 to 0.390 % and the gain error from 0.196 to 0.248 %, so 1e-4 is
+   kept.
+
+Tolerance of the judged benches
+   ``make tolerance`` runs each judged bench at its worst corner as set and
+   with half its reltol and maximum step (``doc/tolerance.rst``). Linearity
+   at ff_hot with 1.6 pF moved by 0.0003 % of full scale in INL and 0.006 %
+   in gain, settle at ss_cold by 3.7 ns and calibrate at tt by 0.05 % of
+   full scale, each under a tenth of its limit. The calibrate pair was run
+   at a 5 ns maximum step, and 10 ns moved its figures by 0.04 % against
+   5 ns. The stability bench does not resolve its row: at ff_hot and 0 C its
+   ripple fell from 0.79 to 0.54 mV with half the tolerance. Its setting is
+   not tightened yet, because that roughly doubles its 18 runs in CI.
 
 Comparator latch metastable at the operating point
    With PD high from the start of the power-down bench, the operating point

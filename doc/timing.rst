@@ -8,7 +8,30 @@ system time), and a whole-circuit run with the logic within 5 core-minutes.
 Whole of CI
 -----------
 
-CI_TOTAL_TEXT
+The whole of ``.ci/run`` was timed with ``/usr/bin/time`` on clean clones,
+with an empty HOME, on this 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Core time (user plus system)
+     - Wall time, 8 cores
+     - Note
+   * - 50dc519
+     - 180 core-minutes
+     - 28 minutes
+     - calibrate at a 5 ns maximum step; tolerance runs shared the machine
+   * - 3d6738f
+     - 157 core-minutes
+     - 23 minutes
+     - calibrate at 10 ns; over the 150 core-minute budget, listed in
+       ``signoff/pending``
+
+On two cores the 157 core-minutes take about 80 minutes, inside the 120
+minutes that CI allows. The whole-circuit benches take most of it: 17
+calibrate runs of about 3 core-minutes, 6 linearity runs of about 10, and 18
+stability runs of about 2 (14 for the rows and 4 for the planted CLA fault).
 
 Single runs
 -----------

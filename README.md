@@ -34,35 +34,40 @@ the sign of the held output, cancels the baseline. One conversion takes one
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, from the
-`signoff run signoff/lomrin.toml` that `.ci/run` makes on this commit (its
-`spec/values.csv` gives every run; `make datasheet` turns it into
-`doc/results.rst`). No layout is drawn yet, so no figure is from an extracted
-netlist, and the real-number model is not built, so no figure is from the
-model. The worst corner is named beside each figure.
+The figures come from the `signoff run` of both configurations that `.ci/run`
+made on commit 3d6738f (`spec/values.csv` in each run folder gives every run;
+`make datasheet` turns the whole-circuit one into `doc/results.rst`). In every
+whole-circuit row the ring amplifier is its extracted layout (capacitance
+only) and the other blocks are schematics with estimated wire loads; the
+sign-off command labels these mixed runs "schematic". No figure is from the
+model, which is not built. The worst corner is named beside each figure.
 
-| Row | Limit | Worst figure | Status |
-|---|---|---|---|
-| function_typical (full-scale error after calibration, tt, +0.8 pF) | ≤ 4.2 % FS | 0.58 % (tt) | met |
-| function (every corner, +0.8 pF) | ≤ 4.2 % FS | 1.30 % (ff_hot) | met |
-| residual (−0.8, 0, +0.8 pF) | ≤ 4 % FS | 2.29 % (ss_cold, 0 pF) | met |
-| residual_mismatch (4 samples, tt) | ≤ 4 % FS | 0.64 % | met |
-| calibration_cycles | ≤ 64 | 29 (every corner) | met |
-| inl (1.6 and 2.4 pF) | ≤ 0.05 % FS | 0.85 % (ff_hot, 1.6 pF) | missed |
-| gain_error | ≤ 0.2 % | 0.74 % (ff_hot, 1.6 pF) | missed |
-| settling (2.4 and 1.6 pF) | ≤ 150 ns | 202.5 ns (ss_cold) | missed |
-| noise (estimate, 70 C) | ≤ 400 µV rms | 775 µV (ff_hot) | missed |
-| supply_current (tt) | ≤ 300 µA | 220.2 µA | met |
-| powerdown_current (70 C, analog blocks only) | ≤ 1 µA | 0.121 µA (ff_hot) | met |
-| stability (0 and 70 C, 1.6 pF) | ≤ 0.6 mV | 1.33 mV (ff_hot, 0 C) | missed |
-| stability_mismatch (4 samples, tt) | ≤ 0.6 mV | 0.29 mV | met |
-| startup | ≤ 4000 ns | 8001 ns (every corner, not settled within the record) | missed |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
-| model_agreement, logic flow rows | | not built | open |
-| dynamic_range (stretch) | ≥ 63 dB | 54.8 dB (ff_hot) | missed |
+| Row | Limit | Worst figure | Netlist | Status |
+|---|---|---|---|---|
+| function_typical (full-scale error after calibration, tt, +0.8 pF) | ≤ 4.2 % FS | 0.41 % (tt) | ring amplifier extracted | met |
+| function (every corner, +0.8 pF) | ≤ 4.2 % FS | 2.28 % (ff_hot) | ring amplifier extracted | met |
+| residual (−0.8, 0, +0.8 pF) | ≤ 4 % FS | 2.28 % (ss_cold, 0 pF) | ring amplifier extracted | met |
+| residual_mismatch (4 samples, tt) | ≤ 4 % FS | 0.41 % | ring amplifier extracted | met |
+| calibration_cycles | ≤ 64 | 29 (every corner) | ring amplifier extracted | met |
+| inl (1.6 and 2.4 pF) | ≤ 0.05 % FS | 0.34 % (ss_cold, 2.4 pF); 0.012 % at tt, 0.008 % at ff_hot | ring amplifier extracted | missed |
+| gain_error | ≤ 0.2 % | 0.35 % (ff_hot, 1.6 pF) | ring amplifier extracted | missed |
+| settling (2.4 and 1.6 pF) | ≤ 150 ns | 186.4 ns (ss_cold); 125.3 ns at tt, 146.5 ns at ff_hot | ring amplifier extracted | missed |
+| noise (estimate, 70 C) | ≤ 400 µV rms | 527 µV (ff_hot) | ring amplifier extracted | missed |
+| supply_current (tt) | ≤ 300 µA | 226.9 µA | ring amplifier extracted | met |
+| powerdown_current (70 C, analog blocks only) | ≤ 1 µA | 0.235 µA (ff_hot) | ring amplifier extracted | met |
+| stability (0 and 70 C, 1.6 pF) | ≤ 0.6 mV | 0.79 mV (ff_hot, 0 C), not resolved by the bench's tolerance | ring amplifier extracted | missed |
+| stability_mismatch (4 samples, tt) | ≤ 0.6 mV | 0.47 mV | ring amplifier extracted | met |
+| startup | ≤ 4000 ns | 6001 ns (ff_hot, from the supply ramp) | ring amplifier extracted | missed |
+| ringamp_settling (ring amplifier alone) | ≤ 150 ns | 203.3 ns (ss_cold); 121.0 ns at tt, 132.3 ns at ff_hot | extracted layout | missed |
+| ring amplifier DRC, LVS | clean, match | no violation, 89 devices and 13 ports matched | layout | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
+| model_agreement, logic flow rows | | not built | | open |
+| dynamic_range (stretch) | ≥ 63 dB | 58.1 dB (ff_hot) | ring amplifier extracted | missed |
 
-Every missed or open row stands in `signoff/pending` with its reason. The
-datasheet (`doc/datasheet.rst`) gives every corner.
+Every missed or open row stands in `signoff/pending` with its reason, and
+the attempts made on each are in `doc/design_notes.rst`. The datasheet
+(`doc/datasheet.rst`) gives every corner. Both configurations end SIGNOFF
+OPEN, which is not a sign-off.
 
 ## Ports
 
