@@ -34,7 +34,7 @@ xfrnp fn P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 
 * auto-zero t-switches
 * 12/0.35: at 4 um with a 1 pF cc the auto-zero loop rang at ss and 0 C. The pole with the 4 pF cc is
-* about four times slower, and only the stability bench checks it.
+* about 2.7 times slower (2.3 pF against 0.85 pF in series), and only the stability bench checks it.
 xazp1n OP P1E tp VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xazp1p OP P1EB tp VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xazp2n tp P1E AP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
