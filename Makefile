@@ -59,12 +59,14 @@ build/tb/%.log: tb/%.sp $(LOGIC)
 
 # datasheet table and plots from the last whole signoff run
 RUN := build/signoff/lomrin/spec
+RUN_NAME := signoff run signoff/lomrin.toml
 
 datasheet:
-	tclsh scripts/datasheet.tcl $(RUN)/values.csv doc/results.rst "signoff run signoff/lomrin.toml"
+	tclsh scripts/datasheet.tcl $(RUN)/values.csv doc/results.rst doc/offsets.rst \
+		"$(RUN_NAME)" "extracted (ring amplifier drawn)"
 
 plots:
-	tclsh scripts/plots.tcl $(RUN) doc/plots
+	tclsh scripts/plots.tcl $(RUN) doc/plots "ring amplifier extracted"
 
 # ring amplifier layout, drawn from the netlist by the kit's generators
 

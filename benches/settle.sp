@@ -12,8 +12,9 @@ viref irefsource iref 0
 vpd pd 0 0
 xcode d5 d4 d3 d2 d1 d0 hs trk 0 fixed_code
 
-* 12 cycles at rest, then +FS, -FS, +FS, -FS
-vstep step 0 pwl(0 8 6.1u 8 6.101u 16 6.6u 16 6.601u 0 7.1u 0 7.101u 16 7.6u 16 7.601u 0)
+* 8 cycles at rest, then +FS, -FS, +FS, -FS
+* 12 cycles moved the ss_cold figure by 0.2 ns against 8
+vstep step 0 pwl(0 8 4.1u 8 4.101u 16 4.6u 16 4.601u 0 5.1u 0 5.101u 16 5.6u 16 5.601u 0)
 xsensor exc inp inn step 0 mems_sensor rest={sensor} baseline={baseline}
 
 xdut vdd 0 vcm iref clk pd exc inp inn outp outn d5 d4 d3 d2 d1 d0 hs trk q ckl lomrin_analog
@@ -21,7 +22,7 @@ xload outp outn 0 adc_load
 
 * both rest values at their extremes, because the summing-node load sets the loop bandwidth
 .option klu
-.tran 0.5n 8.05u 0 1n
+.tran 0.5n 6.05u 0 1n
 .control
 set num_threads=1
 alterparam sensor=2.4p

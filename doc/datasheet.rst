@@ -40,8 +40,78 @@ Operating conditions
    * - Full scale
      - 0.6 V differential, Vod = 2·ΔC·VCM/Cf
 
-Transfer and timing
--------------------
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VCM
+     - input
+     - 0.9 V common mode, excitation level, summing-node reset level and CMFB reference
+   * - IREF
+     - input
+     - 10 µA into the pin
+   * - CLK
+     - input
+     - 2 MHz, high for auto-zero (phase 1), low for amplification (phase 2)
+   * - RST_N
+     - input
+     - low resets the sequencer, and calibration starts at its release
+   * - PD
+     - input
+     - high powers every block down and stops the internal clock
+   * - EXC
+     - output
+     - drives the sensor's shared plate
+   * - INP, INN
+     - inout
+     - sensor sense lines (the summing nodes)
+   * - OUTP, OUTN
+     - output
+     - held sample, VCM ± 0.3 V at full scale, valid while CLK is high
+   * - CODE[5:0], DONE
+     - output
+     - calibration code and done flag
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - Auto-zero (phase 1): summing nodes at VCM, Cf discharged, amplifier in unity feedback on CC
+     - CLK high, 250 ns
+   * - Amplification (phase 2): plate steps from VSS to VCM, charge lands on Cf, hold tracks
+     - CLK low, 250 ns
+   * - Settling deadline of the held output
+     - 150 ns after the falling CLK edge
+   * - Sample held and valid for the ADC
+     - from the rising CLK edge to the next falling edge
+   * - Comparator strobe during calibration
+     - falling CLK edge, on the held sample
+   * - Start-up wait after reset or power-down release
+     - 16 cycles
+   * - Calibration, bits 5 to 0, two cycles each
+     - cycles 17 to 28, DONE at the 29th rising edge
+   * - Power-down entry
+     - PD high stops the clock (parked high), DONE falls at once
+
+Non-overlap gaps between the phases are at least 2 ns and the early phase-2
+edge leads by at least 1 ns at every corner (phases testbench). When PD falls
+the sequencer waits 16 cycles, then converts with the kept code if calibration
+had finished, or restarts calibration if it had not.
+
+Transfer
+--------
 
 The held output follows Vod = 2·ΔC·VCM/Cf,ref, where ΔC is the sensor change
 per side and Cf,ref is the kit's 1.2 pF MIM of the feedback geometry at the

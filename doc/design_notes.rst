@@ -272,7 +272,9 @@ No phase-2 operating point for the noise estimate
    through 1 TΩ. The clock-gate latch also has two DC solutions with CLK low,
    and at tt and ss_cold ngspice chose the stopped one, which parks the
    circuit in phase 1 (8 µV instead of about 200 µV). A 10 kΩ pull-down on
-   the latch output in the bench picks the running state.
+   the latch output in the bench picks the running state. A ``.nodeset`` on
+   both latch nodes in place of the pull-down left the phase-2 term at 8 µV
+   at tt, so the pull-down stays.
 
 Transient tolerance cut by the co-simulation
    ngspice reduces trtol from 7 to 1 whenever an XSPICE device is present,
@@ -301,9 +303,32 @@ Tolerance of the judged benches
    in gain, settle at ss_cold by 3.7 ns and calibrate at tt by 0.05 % of
    full scale, each under a tenth of its limit. The calibrate pair was run
    at a 5 ns maximum step, and 10 ns moved its figures by 0.04 % against
-   5 ns. The stability bench does not resolve its row: at ff_hot and 0 C its
-   ripple fell from 0.79 to 0.54 mV with half the tolerance. Its setting is
-   not tightened yet, because that roughly doubles its 18 runs in CI.
+   5 ns. The stability bench did not resolve its row at the default reltol:
+   at ff_hot and 0 C its ripple fell from 0.79 to 0.54 mV with half the
+   tolerance, so the 0.79 mV that missed the row was numerical.
+
+Stability bench tolerance and lead-in
+   Single ``signoff sim`` runs of the stability bench at ff_hot and 0 C with
+   1.6 pF (extracted ring amplifier) gave 0.94 mV at the default reltol with
+   an 8-cycle lead-in, 0.432 mV at reltol 2e-4 and a 2 ns maximum step,
+   0.452 mV at 1e-4 and 1 ns, 0.445 mV at 5e-5 and 0.5 ns, and 0.401 mV at
+   2e-4 with the former 10-cycle lead-in. Halving the tolerance moves the
+   figure by 0.02 mV and two more lead-in cycles by 0.03 mV, both under a
+   tenth of the limit (0.06 mV). The bench runs at 2e-4 with 8 cycles of
+   lead-in (170 core-seconds a run, against about 100 before). At ff_hot and
+   70 C it reads 0.18 mV, where CI had read 0.72 mV at the default reltol.
+
+Linearity bench lead-in
+   Eight cycles at −FS before the sweep, in place of twelve, moved the INL
+   at ss_cold with 2.4 pF from 0.344 to 0.326 % of full scale and the gain
+   error from 0.196 to 0.177 %, more than a tenth of either limit, because
+   the servo is still moving there. The bench keeps twelve cycles.
+
+Settle bench lead-in
+   The settle bench at ss_cold gave 186.4 ns with 12 cycles at rest before
+   the full-scale steps (CI on 3d6738f) and 186.2 ns with 8 cycles, far
+   under a tenth of the limit (15 ns). It now waits 8 cycles, which took a
+   run from 362 to 274 core-seconds.
 
 Comparator latch metastable at the operating point
    With PD high from the start of the power-down bench, the operating point
