@@ -191,9 +191,14 @@ Planted fault for the stability bench
    stage four times wide (0.43 mV at ss_cold) and the last stage in thin-oxide
    low-threshold devices (0.41 mV at tt, 0.20 mV at ss_cold). The amplifier's
    phase-2 loop has enough margin without its dead zone. The planted fault is
-   therefore the stabilising load CLA switched in the wrong phase, which rings
-   by 1.75 mV at tt and 70 C. It is aimed at the mismatch samples of the
-   stability bench at tt, because the stability row itself misses at ff_hot.
+   therefore the stabilising load CLA switched in the wrong phase, which rang
+   by 1.75 mV at tt and 70 C at the default reltol. It was aimed at the
+   mismatch samples of the stability bench at tt while the stability row
+   itself missed at ff_hot. With the bench at reltol 2e-4 the fault reads
+   0.31 and 0.57 mV at tt (0 and 70 C) and 0.34 to 0.48 mV over the four
+   mismatch samples, under the limit, but 1.05 and 1.31 mV at ff_hot and
+   0.28 mV at ss_cold. Since the stability row now holds at every corner,
+   the fault is aimed at it and is caught at ff_hot.
 
 Common-mode servo too weak in the whole circuit
    With the ring amplifier in place the summing nodes follow the amplifier's
