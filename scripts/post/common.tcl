@@ -84,3 +84,29 @@ proc read_values {path names} {
     }
     return $result
 }
+
+# worst settling time of the last three conversions of each record, each a
+# full-scale step from the conversion before it
+proc full_scale_settling {names vdd} {
+    set worst {}
+    foreach name $names {
+        set waves [measure::read_waves [run_file $name] {vod clk step}]
+        set times [dict get $waves time]
+        set steps [dict get $waves step]
+        set counted 0
+        foreach start [lrange [clock_edges $waves $vdd fall] end-2 end] {
+            set stop [measure::crossing $times [dict get $waves clk] [expr {$vdd / 2}] rise $start]
+            set now [measure::value_at $times $steps [expr {$start + 125e-9}]]
+            set before [measure::value_at $times $steps [expr {$start - 375e-9}]]
+            if {abs(abs($now - $before) - 16) > 0.01} {
+                error "$name: conversion at $start is not a full-scale step"
+            }
+            lappend worst [measure::settle_time $times [dict get $waves vod] $start $stop 0.6e-3]
+            incr counted
+        }
+        if {$counted < 3} {
+            error "$name: fewer than three full-scale steps"
+        }
+    }
+    return [measure::worst $worst]
+}
