@@ -9,13 +9,19 @@ namespace eval model {
 }
 
 proc model::compile {workdir} {
+    return [model::build $workdir lomrin_model_run {}]
+}
+
+proc model::build {workdir top sources} {
     variable root
     file mkdir $workdir
-    set image [file join $workdir lomrin_model_run.vvp]
-    if {[catch {exec iverilog -g2012 -o $image \
-                    [file join $root model lomrin_model_run.sv] \
-                    [file join $root model lomrin_model.sv] 2>@1} message]} {
-        error "model::compile: iverilog failed: $message"
+    set image [file join $workdir $top.vvp]
+    set files [list [file join $root model $top.sv] [file join $root model lomrin_model.sv]]
+    foreach source $sources {
+        lappend files [file join $root $source]
+    }
+    if {[catch {exec iverilog -g2012 -o $image {*}$files 2>@1} message]} {
+        error "model: iverilog failed on $top: $message"
     }
     return $image
 }
@@ -35,24 +41,33 @@ proc model::require_file {path what} {
     return [file normalize $path]
 }
 
-# numbered values as the runner writes them, closed by 'points N'
-proc model::read_values {path expected} {
+# numbered rows as the runners write them, closed by 'points N'
+proc model::read_rows {path expected fields} {
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     if {[llength $lines] != $expected + 1 || [lindex $lines end] ne "points $expected"} {
-        error "model: '$path' does not hold exactly $expected values"
+        error "model: '$path' does not hold exactly $expected rows"
     }
-    set values {}
+    set rows {}
     set index 0
     foreach line [lrange $lines 0 end-1] {
-        if {[llength $line] != 2 || [lindex $line 0] ne $index || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != $fields + 1 || [lindex $line 0] ne $index} {
             error "model: unreadable line '$line' in '$path'"
         }
-        lappend values [lindex $line 1]
+        foreach value [lrange $line 1 end] {
+            if {![string is double -strict $value]} {
+                error "model: unreadable line '$line' in '$path'"
+            }
+        }
+        lappend rows [lrange $line 1 end]
         incr index
     }
-    return $values
+    return $rows
+}
+
+proc model::read_values {path expected} {
+    return [concat {*}[model::read_rows $path $expected 1]]
 }
 
 proc model::points {params points workdir} {
@@ -82,9 +97,10 @@ proc model::points {params points workdir} {
     return [model::read_values $output [llength $points]]
 }
 
-# Three-parameter least-squares sine fit at a known frequency, in cycles per
-# sample (IEEE 1241, 4.1.4.1). Returns the amplitude, the dc term and the rms
-# of what the fit leaves.
+# Least-squares sine fit at a known frequency in cycles per sample, the
+# three-parameter fit of IEEE Std 1241 (Terminology and Test Methods for
+# Analog-to-Digital Converters). Returns the amplitude, the dc term, the rms
+# of what the fit leaves, and the cosine and sine terms.
 proc model::sine_fit {samples frequency} {
     set count [llength $samples]
     if {$count < 16} {
@@ -121,7 +137,7 @@ proc model::sine_fit {samples frequency} {
         set sum [expr {$sum + $error * $error}]
         incr n
     }
-    return [list [expr {hypot($a, $b)}] $dc [expr {sqrt($sum / $count)}]]
+    return [list [expr {hypot($a, $b)}] $dc [expr {sqrt($sum / $count)}] $a $b]
 }
 
 # Cramer's rule on a row-major 3x3 system
@@ -173,4 +189,29 @@ proc model::sine_frequency {} {
 
 proc model::sine {params workdir} {
     return [model::sndr_db [model::sine_record $params $workdir] [model::sine_frequency]]
+}
+
+# Calibration of the sequencer on the model, from reset release, at each
+# baseline (F). Returns {code done_cycles residual} for each, with
+# done_cycles -1 where DONE did not rise within 64 cycles.
+proc model::calibration {params baselines workdir} {
+    set params [model::require_file $params "parameter file"]
+    if {[llength $baselines] == 0} {
+        error "model::calibration: no baseline given"
+    }
+    set image [model::build $workdir lomrin_model_calibration {rtl/lomrin_ctrl.sv}]
+    set list [file join $workdir baselines.txt]
+    set channel [open $list w]
+    foreach baseline $baselines {
+        if {![string is double -strict $baseline]} {
+            close $channel
+            error "model::calibration: baseline '$baseline' is not a number in F"
+        }
+        puts $channel $baseline
+    }
+    close $channel
+    set output [file join $workdir calibration.out]
+    file delete $output
+    model::simulate $image [list +params=$params +baselines=$list +out=$output]
+    return [model::read_rows $output [llength $baselines] 3]
 }
