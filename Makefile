@@ -6,7 +6,7 @@ LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
 .PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean \
-	crossed tolerance layout drc lvs extract layout-signoff layout-plot
+	crossed tolerance layout drc lvs extract layout-signoff layout-plot model-calibration model-sine
 
 all: logic
 
@@ -103,3 +103,11 @@ TOLERANCE_RUNS := linearity:ff_hot:sensor=1.6p settle:ss_cold stability:ff_hot:t
 
 tolerance: logic layout
 	tclsh scripts/tolerance.tcl doc/tolerance.rst $(TOLERANCE_RUNS)
+
+# long records on the model, outside CI; the model bench first runs its block
+# simulations at each corner for the parameters
+model-calibration: logic layout
+	tclsh scripts/model_records.tcl calibration doc/model_calibration.rst
+
+model-sine: logic layout
+	tclsh scripts/model_records.tcl sine doc/model_sine.rst doc/plots/model_spectrum.png

@@ -97,7 +97,8 @@ The tools are those of this machine: ngspice 45, Icarus Verilog, Magic,
 Netgen, KLayout, Tcl with tcllib, and `signoff`, the sign-off command of the
 design flow, which this project needs. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
-in `signoff/pending`.
+in `signoff/pending`. The plot targets, which CI does not run, also need
+gnuplot (`apt-get install gnuplot-nox`).
 
 The ring amplifier is drawn (`layout/ringamp.tcl`, Magic from the kit's device
 generators). The script reads the device list and sizes from
@@ -118,6 +119,8 @@ The other blocks are simulated as schematics with estimated wire loads.
 | `make tolerance` | each judged bench as set and with half its tolerance, into `doc/tolerance.rst` |
 | `make blocks` | each block's own testbench at tt |
 | `make timing` | one run of each bench at tt, in core-seconds |
+| `make model-calibration` | the model bench's block simulations at each corner, then the sequencer calibrating the model at 33 baselines from −0.8 to +0.8 pF, into `doc/model_calibration.rst` |
+| `make model-sine` | the same parameters, then a full-scale 198.4 Hz sine on the model at 2 MS/s, its SNDR and spectrum, into `doc/model_sine.rst` |
 
 Each figure in this document names the run that made it and whether it comes
 from the schematic, an extracted layout or the model.
@@ -139,9 +142,10 @@ from the schematic, an extracted layout or the model.
 |---|---|
 | `spice/` | one block a file (ringamp, autozero, bias, excitation, cmservo, caldac, hold, comparator, phases) and the parents `lomrin_analog` and `lomrin` |
 | `rtl/` | the sequencer and SAR, `lomrin_ctrl.sv` |
+| `model/` | the real-number model of the front end, `lomrin_model.sv`, and its Icarus runners for points, the sine and the calibration |
 | `benches/` | the signoff benches as plain ngspice decks, with the bench fixture (sensor, reference current, clock, loads) |
-| `scripts/` | Tcl post-processing of the benches, the logic bench, datasheet, plot, crossed-corner and tolerance scripts, and the KLayout macro (Python, as KLayout has no Tcl) that draws the layout picture |
+| `scripts/` | Tcl post-processing of the benches, the logic bench, the model's procs (`model.tcl`) and long records, datasheet, plot, crossed-corner and tolerance scripts, and the KLayout macro (Python, as KLayout has no Tcl) that draws the layout picture |
 | `tb/` | each block's own testbench and the sequencer's Icarus testbenches |
-| `tests/` | tests of the measurement code (`tests/run.tcl`) and the planted faults (`tests/faults/`) |
+| `tests/` | tests of the measurement code and the model (`tests/run.tcl`), the typed-in parameter sets of the model (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `layout/` | the Magic script of the ring amplifier |
 | `signoff/` | the configurations, the locked limits and the pending list |
