@@ -4,6 +4,7 @@ source [file join $root scripts model.tcl]
 package require math::fourier
 
 set config signoff/lomrin.toml
+set case_file ""
 set corners {tt ss_cold ff_hot}
 set limit_residual_pct 4.0
 set limit_cycles 64
@@ -235,24 +236,26 @@ plot '$data' using 1:2 with lines lw 1"
     write_document $document $lines
 }
 
-set case_file ""
-set arguments $argv
-set option [lsearch -exact $arguments --case]
-if {$option >= 0} {
-    set case_file [lindex $arguments [expr {$option + 1}]]
-    if {$case_file eq ""} usage
-    set arguments [lreplace $arguments $option [expr {$option + 1}]]
-}
-set work [file join $root build model_records]
-file mkdir $work
-switch -- [lindex $arguments 0] {
-    calibration {
-        if {[llength $arguments] != 2} usage
-        calibration [lindex $arguments 1] $work
+# run as a script, not when the tests source it
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set arguments $argv
+    set option [lsearch -exact $arguments --case]
+    if {$option >= 0} {
+        set case_file [lindex $arguments [expr {$option + 1}]]
+        if {$case_file eq ""} usage
+        set arguments [lreplace $arguments $option [expr {$option + 1}]]
     }
-    sine {
-        if {[llength $arguments] != 3} usage
-        sine [lindex $arguments 1] [lindex $arguments 2] $work
+    set work [file join $root build model_records]
+    file mkdir $work
+    switch -- [lindex $arguments 0] {
+        calibration {
+            if {[llength $arguments] != 2} usage
+            calibration [lindex $arguments 1] $work
+        }
+        sine {
+            if {[llength $arguments] != 3} usage
+            sine [lindex $arguments 1] [lindex $arguments 2] $work
+        }
+        default usage
     }
-    default usage
 }
