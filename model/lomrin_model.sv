@@ -47,7 +47,7 @@ module lomrin_model (
 
   // held output at the end of a settled conversion, noise aside
   function real final_value(input real cap_p, input real cap_n,
-                          input logic [5:0] value, input logic half);
+                            input logic [5:0] value, input logic half);
     real result;
     result = offset + (1.0 - gain_error) * vexc * ((cap_p - cap_n) - (cref_p - cref_n)) / cf;
     // array against its reference code 100000
@@ -100,6 +100,7 @@ module lomrin_model (
   // hold freezes at the rising edge
   always @(posedge clk) begin
     if (tracking && !pd) begin
+      // $realtime counts in the 1 ns time unit
       vod = settling(target, ($realtime - phase2_start) * 1.0e-9);
       if (noise_enabled) vod += noise * gaussian();
     end

@@ -70,6 +70,8 @@ proc model::read_values {path expected} {
     return [concat {*}[model::read_rows $path $expected 1]]
 }
 
+# Held values without the model's noise, because the transistor reference
+# that they are compared with is silent in a transient run
 proc model::points {params points workdir} {
     set params [model::require_file $params "parameter file"]
     if {[llength $points] == 0} {
