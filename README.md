@@ -133,6 +133,7 @@ from the schematic, an extracted layout or the model.
 | `doc/design_review.rst` | faults found in the plan, their fixes and the benches that cover them |
 | `doc/design_notes.rst` | design failures met while designing, with cause and fix |
 | `doc/timing.rst` | core time of the benches and of CI |
+| `doc/model.rst` | the real-number model: equations, ports, parameter file, runs |
 | `doc/crossed_corners.rst` | block testbenches at the crossed corners (generated) |
 | `doc/tolerance.rst` | the tolerance comparison of the judged benches (generated) |
 
