@@ -101,8 +101,11 @@ module lomrin_ctrl_tb;
     return model.final_value(csp, csn, value, 1'b1) + model.comp_offset;
   endfunction
 
-  // Half the largest gap between neighbouring codes, H off its half step,
-  // the comparator offset and 5 sigma of noise on the decision and the sample
+  // The search leaves the residual within the larger of |step_h| and
+  // |gap + step_h| of the comparator's threshold, gap being the largest step
+  // between neighbouring codes (half a step with an exact H). The comparator
+  // offset moves the threshold, and 5 sigma covers the noise of the last
+  // decision and of the sample.
   function automatic real residual_band();
     real largest;
     real gap;
