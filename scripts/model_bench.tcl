@@ -90,28 +90,34 @@ foreach {name value low high} [list vexc $vexc 0.7 1.0 cf_p $cf_p 0.9e-12 1.5e-1
     }
 }
 
-# charge amplifier at code 100000
-run_deck amplifier [dict create leadin $leadin]
-set stop [expr {($leadin + 6) * $period + 200e-9}]
-set waves [waves amplifier {vod amplifier clk step} $stop]
+# whole analog circuit at nine points: three at code 100000 for the charge
+# amplifier's gain and offset, then the six reference points
+run_deck reference [dict create leadin $leadin]
+set stop [expr {($leadin + 18) * $period + 200e-9}]
+set waves [waves reference {vod amplifier clk step d0 d5} $stop]
+set times [dict get $waves time]
 set edges {}
-foreach cycle {2 4 6} {
-    lappend edges [expr {($leadin + $cycle) * $period}]
+for {set point 0} {$point < 9} {incr point} {
+    lappend edges [expr {($leadin + 2 * $point + 2) * $period}]
 }
-set levels {}
-foreach conversion [held_at [conversions $waves $vdd] $edges] expected {0 8 16} {
-    lassign $conversion edge step held
-    if {abs($step - $expected) > 0.01} {
-        error "amplifier conversion at $edge s has the sensor at step $step, not $expected"
+set held {}
+foreach conversion [held_at [conversions $waves $vdd] $edges] expected {0 8 16 16 8 0 0 8 16} \
+        code {32 32 32 33 33 33 30 30 30} {
+    lassign $conversion edge step value
+    set middle [expr {$edge - 125e-9}]
+    set bit0 [expr {[measure::value_at $times [dict get $waves d0] $middle] > $vdd / 2}]
+    set bit5 [expr {[measure::value_at $times [dict get $waves d5] $middle] > $vdd / 2}]
+    if {abs($step - $expected) > 0.01 || $bit0 != ($code & 1) || $bit5 != (($code >> 5) & 1)} {
+        error "conversion at $edge s has step $step, bit 0 at $bit0 and bit 5 at $bit5, not step $expected at code $code"
     }
-    lappend levels $held
+    lappend held $value
 }
-lassign $levels minus rest plus
+lassign [lrange $held 0 2] minus rest plus
+set transistor [lrange $held 3 end]
 set gain_error [expr {1 - ($plus - $minus) * $cf / ($vexc * 1.6e-12)}]
 set offset [expr {$rest + (1 - $gain_error) * $vexc * ($cref_p - $cref_n) / $cf}]
 
-# the last +FS conversion is the settling step
-set times [dict get $waves time]
+# the +FS conversion at code 100000 is the settling step
 set start [measure::crossing $times [dict get $waves clk] [expr {$vdd / 2}] fall [expr {[lindex $edges 2] - $period}]]
 lassign [model_measure::settling_fit $times [dict get $waves amplifier] $start [expr {[lindex $edges 2] - 2e-9}]] slew tau
 
@@ -159,26 +165,8 @@ close $channel
 puts [format "feedback capacitors %.6g and %.6g F, comparator flips at %.4g V up and %.4g V down" \
     $cf_p $cf_n $flip_up $flip_down]
 
-# transistor reference at six points
-run_deck reference [dict create leadin $leadin]
-set stop [expr {($leadin + 12) * $period + 200e-9}]
-set waves [waves reference {vod clk step d0} $stop]
-set edges {}
-for {set point 0} {$point < 6} {incr point} {
-    lappend edges [expr {($leadin + 2 * $point + 2) * $period}]
-}
-set points {{1.6e-12 2.4e-12 33 0} {2e-12 2e-12 33 0} {2.4e-12 1.6e-12 33 0}
-    {2.4e-12 1.6e-12 30 0} {2e-12 2e-12 30 0} {1.6e-12 2.4e-12 30 0}}
-set transistor {}
-foreach conversion [held_at [conversions $waves $vdd] $edges] point $points expected {0 8 16 16 8 0} {
-    lassign $conversion edge step held
-    set bit0 [expr {[measure::value_at [dict get $waves time] [dict get $waves d0] [expr {$edge - 125e-9}]] > $vdd / 2}]
-    if {abs($step - $expected) > 0.01 || $bit0 != ([lindex $point 2] & 1)} {
-        error "reference conversion at $edge s has step $step and bit 0 at $bit0, not point $point"
-    }
-    lappend transistor $held
-}
-
+set points {{2.4e-12 1.6e-12 33 0} {2e-12 2e-12 33 0} {1.6e-12 2.4e-12 33 0}
+    {1.6e-12 2.4e-12 30 0} {2e-12 2e-12 30 0} {2.4e-12 1.6e-12 30 0}}
 set model [model::points $params $points [file join $work model]]
 puts "point (csp csn code hs): transistor, model, difference in V"
 foreach point $points t $transistor m $model {
