@@ -118,6 +118,26 @@ timing`` was not run for this table.
      - 3 × 2 × 5 µs
      - ring amplifier extracted
      - 385 s
+   * - model, as set
+     - tt
+     - 7.25 and 10.25 µs whole circuit, block runs
+     - ring amplifier extracted
+     - 686 s
+   * - model, as set
+     - ff_hot
+     - 7.25 and 10.25 µs whole circuit, block runs
+     - ring amplifier extracted
+     - 690 s
+   * - model, as set
+     - ss_cold
+     - 7.25 and 10.25 µs whole circuit, block runs
+     - ring amplifier extracted
+     - 720 s
+
+The model bench runs at every corner for its row and again for its planted
+fault, so it adds about 70 core-minutes to CI against a budget of 4
+core-minutes a corner (listed in ``signoff/pending``). Its two whole-circuit
+runs take over nine tenths of it.
 
 The extracted runs at ff_hot and ss_cold were made with the ring amplifier
 sized with saturated NMOS tails, which has the same device count as the

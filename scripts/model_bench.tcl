@@ -8,7 +8,6 @@ set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
 set corner [environment SIGNOFF_CORNER]
 set vdd [environment SIGNOFF_VDD]
-set vcm [environment SIGNOFF_VCM]
 file mkdir $work
 
 # Servo lead-in of the whole-circuit runs, in clock cycles. Two more cycles
@@ -33,7 +32,7 @@ proc waves {name columns stop} {
     return $waves
 }
 
-# last held sample before each rising edge near the given times
+# conversions held at the given rising edges
 proc held_at {conversions edges} {
     set result {}
     foreach edge $edges {

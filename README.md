@@ -39,8 +39,9 @@ made on commit 3d6738f (`spec/values.csv` in each run folder gives every run;
 `make datasheet` turns the whole-circuit one into `doc/results.rst`). In every
 whole-circuit row the ring amplifier is its extracted layout (capacitance
 only) and the other blocks are schematics with estimated wire loads; the
-sign-off command labels these mixed runs "schematic". No figure is from the
-model, which is not built. The worst corner is named beside each figure.
+sign-off command labels these mixed runs "schematic". The model rows come
+from the `signoff sim` runs of the model bench named in `doc/model_bench.rst`,
+not from a CI run. The worst corner is named beside each figure.
 
 | Row | Limit | Worst figure | Netlist | Status |
 |---|---|---|---|---|
@@ -61,8 +62,10 @@ model, which is not built. The worst corner is named beside each figure.
 | ringamp_settling (ring amplifier alone) | ≤ 150 ns | 203.3 ns (ss_cold); 121.0 ns at tt, 132.3 ns at ff_hot | extracted layout | missed |
 | ring amplifier DRC, LVS | clean, match | no violation, 89 devices and 13 ports matched | layout | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
-| model_agreement, logic flow rows | | not built | | open |
+| model_agreement (model against transistors, six points) | ≤ 0.1 % FS | 0.123 % (ss_cold); 0.050 % at tt, 0.053 % at ff_hot | model, ring amplifier extracted | missed |
+| logic flow rows | | not built | | open |
 | dynamic_range (stretch) | ≥ 63 dB | 58.1 dB (ff_hot) | ring amplifier extracted | missed |
+| sndr_model (stretch) | ≥ 60 dB | 59.95 dB (ff_hot); 60.17 dB at tt, 60.71 dB at ss_cold | model | missed |
 
 Every missed or open row stands in `signoff/pending` with its reason, and
 the attempts made on each are in `doc/design_notes.rst`. The datasheet
@@ -134,6 +137,7 @@ from the schematic, an extracted layout or the model.
 | `doc/design_notes.rst` | design failures met while designing, with cause and fix |
 | `doc/timing.rst` | core time of the benches and of CI |
 | `doc/model.rst` | the real-number model: equations, ports, parameter file, runs |
+| `doc/model_bench.rst` | the model's parameters from block runs, its transistor reference and their agreement at each corner |
 | `doc/crossed_corners.rst` | block testbenches at the crossed corners (generated) |
 | `doc/tolerance.rst` | the tolerance comparison of the judged benches (generated) |
 
@@ -144,8 +148,8 @@ from the schematic, an extracted layout or the model.
 | `spice/` | one block a file (ringamp, autozero, bias, excitation, cmservo, caldac, hold, comparator, phases) and the parents `lomrin_analog` and `lomrin` |
 | `rtl/` | the sequencer and SAR, `lomrin_ctrl.sv` |
 | `model/` | the real-number model of the front end, `lomrin_model.sv`, and its Icarus runners for points, the sine and the calibration |
-| `benches/` | the signoff benches as plain ngspice decks, with the bench fixture (sensor, reference current, clock, loads) |
-| `scripts/` | Tcl post-processing of the benches, the logic bench, the model's procs (`model.tcl`) and long records, datasheet, plot, crossed-corner and tolerance scripts, and the KLayout macro (Python, as KLayout has no Tcl) that draws the layout picture |
+| `benches/` | the signoff benches as plain ngspice decks, with the bench fixture (sensor, reference current, clock, loads), and the decks of the model bench (`benches/model/`) |
+| `scripts/` | Tcl post-processing of the benches, the logic bench, the model bench (`model_bench.tcl`, `model_measure.tcl`), the model's procs (`model.tcl`) and long records, datasheet, plot, crossed-corner and tolerance scripts, and the KLayout macro (Python, as KLayout has no Tcl) that draws the layout picture |
 | `tb/` | each block's own testbench and the sequencer's Icarus testbenches |
 | `tests/` | tests of the measurement code and the model (`tests/run.tcl`), the typed-in parameter sets of the model (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `layout/` | the Magic script of the ring amplifier |
