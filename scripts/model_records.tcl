@@ -5,6 +5,7 @@ package require math::fourier
 
 set config signoff/lomrin.toml
 set case_file ""
+set bench_rows {}
 set corners {tt ss_cold ff_hot}
 set limit_residual_pct 4.0
 set limit_cycles 64
@@ -15,23 +16,58 @@ proc usage {} {
 }
 
 # The model bench runs its block simulations at the corner and leaves the
-# parameter file in its run folder, which signoff empties at each run.
+# parameter file in its run folder, which signoff empties at each run. A row
+# that the bench misses makes signoff exit non-zero, and its parameters still
+# serve, so only a run without its figures or its file fails here.
 proc bench_parameters {corner work} {
-    global root config
+    global root config bench_rows
     set path [file join $root build signoff lomrin.sim.model spec model $corner model.params]
+    set log_path [file join $work bench_$corner.log]
     file delete $path
     set status [catch {exec signoff sim $config model --corner $corner 2>@1} log]
-    set channel [open [file join $work bench_$corner.log] w]
+    set channel [open $log_path w]
     puts $channel $log
     close $channel
-    if {$status} {
-        error "the model bench failed at $corner (log in [file join $work bench_$corner.log])"
+    if {[catch {bench_log_rows $corner $status $log} rows]} {
+        error "$rows (log in $log_path)"
     }
     if {![file isfile $path]} {
         error "the model bench left no parameter file at $corner ($path)"
     }
+    lappend bench_rows {*}$rows
     file copy -force $path [file join $work $corner.params]
     return [file join $work $corner.params]
+}
+
+# {corner row figure verdict} of each row that the bench's log judges
+proc bench_log_rows {corner status log} {
+    set matches [regexp -all -inline -line {^row (\S+), (met|missed)[^:]*: (.*) at (\S+)$} $log]
+    if {![regexp -line "^model $corner: \\S" $log] || [llength $matches] == 0} {
+        error "the model bench printed no figures at $corner"
+    }
+    if {$status && ![regexp -line {^row \S+, missed} $log]} {
+        error "the model bench failed at $corner"
+    }
+    set rows {}
+    foreach {line row verdict figure where} $matches {
+        if {$where ne $corner} {
+            error "the model bench judged $row at $where in its run at $corner"
+        }
+        lappend rows [list $corner $row $figure $verdict]
+    }
+    return $rows
+}
+
+# the bench's own rows at the runs that gave the parameters
+proc bench_lines {} {
+    global bench_rows
+    if {[llength $bench_rows] == 0} {
+        return {}
+    }
+    set lines [list "" "Model bench" "-----------" "" \
+        "The model bench judged these rows in the runs that gave the parameters." ""]
+    lappend lines {*}[rst_table {Corner Row Figure Result} $bench_rows]
+    return $lines
 }
 
 # A typed-in set of tests/cases stands in for every corner while the
@@ -166,6 +202,7 @@ proc calibration {document work} {
     lappend lines {*}[rst_table {Corner "Largest residual (% FS)" "DONE (cycles)" "Missed baselines"} $summary]
     lappend lines "" "Each baseline" "-------------" ""
     lappend lines {*}[rst_table $header $rows]
+    lappend lines {*}[bench_lines]
     write_document $document $lines
     puts "model calibration: $misses missed of [expr {[llength $baselines] * [llength $corners]}] (written to $document)"
 }
@@ -233,6 +270,7 @@ plot '$data' using 1:2 with lines lw 1"
     lappend lines {*}[rst_table {Corner "Amplitude (mV)" "Noise and distortion (uV rms)" "SNDR (dB)" "Stretch row"} $rows]
     lappend lines "" ".. image:: plots/[file tail $plot]" "" \
         "The spectrum is the tt record's discrete Fourier transform, without a window, in dB of the 0.6 V full scale."
+    lappend lines {*}[bench_lines]
     write_document $document $lines
 }
 

@@ -73,4 +73,31 @@ test calibration-no-case {a missing parameter file fails} -body {
     set case_file ""
 } -returnCodes error -match glob -result {*no readable parameter file*}
 
+set met_log {model tt: agreement_pct=0.050386, sndr_db=60.166
+row model_agreement, met on the schematic: 0.0503856 % of full scale (at most 0.1) at tt
+row sndr_model, met on the schematic: 60.1661 dB (at least 60) at tt
+Not a sign-off.}
+
+test bench-log-met {the rows of a clean bench run} -body {
+    bench_log_rows tt 0 $met_log
+} -result {{tt model_agreement {0.0503856 % of full scale (at most 0.1)} met} {tt sndr_model {60.1661 dB (at least 60)} met}}
+
+test bench-log-missed {a missed row still gives the parameters, and says so} -body {
+    bench_log_rows ss_cold 1 {model ss_cold: agreement_pct=0.1225, sndr_db=60.712
+row model_agreement, missed on the schematic: 0.122503 % of full scale (at most 0.1) at ss_cold
+row sndr_model, met on the schematic: 60.7119 dB (at least 60) at ss_cold}
+} -result {{ss_cold model_agreement {0.122503 % of full scale (at most 0.1)} missed} {ss_cold sndr_model {60.7119 dB (at least 60)} met}}
+
+test bench-log-error {a failed run with every row met fails} -body {
+    bench_log_rows tt 1 $met_log
+} -returnCodes error -result {the model bench failed at tt}
+
+test bench-log-no-figures {a run that printed no figures fails} -body {
+    bench_log_rows tt 1 "SIGNOFF ERROR: there is no bench model"
+} -returnCodes error -result {the model bench printed no figures at tt}
+
+test bench-log-other-corner {rows of another corner fail} -body {
+    bench_log_rows ff_hot 0 [string map {": agreement" ": agreement" "model tt:" "model ff_hot:"} $met_log]
+} -returnCodes error -match glob -result {*judged model_agreement at tt*}
+
 cleanupTests
