@@ -6,7 +6,7 @@ LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
 .PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean \
-	crossed tolerance layout drc lvs extract layout-signoff layout-plot
+	crossed tolerance layout drc lvs extract layout-signoff layout-plot flow gl-netlist
 
 all: logic
 
@@ -56,6 +56,14 @@ build/tb/%.log: tb/%.sp $(LOGIC)
 	mkdir -p build/tb
 	ngspice -b $< > $@ 2>&1
 	grep ' = ' $@
+
+# sequencer through the kit's stock OpenROAD flow: slack, routing and the gate-level check
+flow:
+	tclsh scripts/flow.tcl
+
+# gate-level sequencer in kit cells, from the last make flow
+gl-netlist:
+	tclsh scripts/gl_netlist.tcl build/flow/lomrin_ctrl.v build/flow/lomrin_ctrl.spef spice/lomrin_ctrl_gl.spice
 
 # datasheet table and plots from the last whole signoff run
 RUN := build/signoff/lomrin/spec
