@@ -4,9 +4,9 @@ Model bench
 The model bench (bench ``model`` of ``signoff/lomrin.toml``, run by
 ``scripts/model_bench.tcl``) gives the real-number model its parameters at
 each corner and compares it with the transistors there. At every corner it
-runs four ngspice decks of ``benches/model/`` and the project's noise deck,
-writes ``model.params`` in its run folder, runs the whole analog circuit at
-six fixed points, runs the model at the same points and prints two figures:
+runs three ngspice decks of ``benches/model/`` and the project's noise deck,
+writes ``model.params`` in its run folder, runs the model at the six points
+of the transistor reference and prints two figures:
 
 ============================= =====================================================================
 Figure                        Definition
@@ -44,9 +44,9 @@ cf                          capacitors   charge into each held summing node of t
 step0 to step5, step_h      capacitors   (1 − gain_error)·q/cf, where q is the change of the differential
                                          charge of the array when the bit or H rises from code 100000
                                          (bit 5 from 000000), one code a cycle
-gain_error                  amplifier    1 − (v(+FS) − v(−FS))·cf / (vexc·1.6 pF), from held outputs
-offset                      amplifier    held output at rest, plus the Cref term of the equation
-slew, tau                   amplifier    the last +FS conversion of the amplifier's output: the model
+gain_error                  reference    1 − (v(+FS) − v(−FS))·cf / (vexc·1.6 pF), from held outputs
+offset                      reference    held output at rest, plus the Cref term of the equation
+slew, tau                   reference    the +FS conversion of the amplifier's output: the model
                                          crosses half the step and enters a band of 0.1 % of the step
                                          when the circuit last does (a fit of the tail alone gave 40 ns
                                          at ss_cold, where the amplifier creeps in its dead zone, and left
@@ -58,16 +58,15 @@ comp_offset                 comparator   minus the mean of the two inputs at whi
                                          a ramp from −3 to +3 mV and back, 60 strobes each way
 =========================== ============ ==================================================================
 
-The amplifier deck is the whole analog circuit at code 100000, with the
-common-mode servo. The servo's own charge on the summing nodes sets their
-common mode at the end of phase 2, and every millivolt of it moves the gain
-by about 0.11 %. The servo settles the trim about 40 mV above the level at
-which the plate and Cref charges balance (0.938 against 0.900 V at tt), and
-a run of the blocks with the trim held at the balance level gave a gain
-0.14 % above the whole circuit's. The amplifier deck therefore keeps the
-servo, and it steps the sensor as the reference does (−FS through the
-lead-in, then rest and +FS, two conversions each), so that the servo's reply
-to each step is the same in both runs.
+Gain, offset and settling come from the first three points of the
+whole-circuit deck, at code 100000, with the common-mode servo. The servo's
+own charge on the summing nodes sets their common mode at the end of phase
+2, and every millivolt of it moves the gain by about 0.11 %. The servo
+settles the trim about 40 mV above the level at which the plate and Cref
+charges balance (0.938 against 0.900 V at tt), and a run of the blocks with
+the trim held at the balance level gave a gain 0.14 % above the whole
+circuit's, so the charge amplifier cannot be taken apart from the servo for
+these three parameters.
 
 The noise parameter is the whole analog circuit's estimate rather than a
 block's, so that it is the same quantity as the noise row. It holds the
@@ -77,28 +76,40 @@ an estimate because ngspice has no periodic noise analysis.
 Transistor reference
 --------------------
 
-The reference deck (``benches/model/reference.sp``) runs ``lomrin_analog``
-with the bench sensor, 1 kΩ leads, the ADC load and the bench sources, at
-rest 2 pF and baseline 0, with H off and the code and sensor set by bench
-sources with 0.5 ns edges. After the lead-in each point lasts two
-conversions and the second is compared, as the model runs its points.
+The whole-circuit deck (``benches/model/reference.sp``) runs
+``lomrin_analog`` with the bench sensor, 1 kΩ leads, the ADC load and the
+bench sources, at rest 2 pF and baseline 0, with H off and the code and
+sensor set by bench sources with 0.5 ns edges. The sensor sits at −FS with
+code 100000 through the lead-in. Each point then lasts two conversions and
+the second is read, as the model runs its points. The first three points
+give the charge amplifier's parameters and the last six are the reference.
 
-===== ============ ======== =====
-Point csp, csn     Code     H
-===== ============ ======== =====
-1     1.6, 2.4 pF  100001   0
-2     2.0, 2.0 pF  100001   0
-3     2.4, 1.6 pF  100001   0
-4     2.4, 1.6 pF  011110   0
-5     2.0, 2.0 pF  011110   0
-6     1.6, 2.4 pF  011110   0
-===== ============ ======== =====
+===== ============ ======== ==========================
+Point csp, csn     Code     Use
+===== ============ ======== ==========================
+A1    1.6, 2.4 pF  100000   gain (end of the lead-in)
+A2    2.0, 2.0 pF  100000   offset
+A3    2.4, 1.6 pF  100000   gain, slew and tau
+1     2.4, 1.6 pF  100001   reference
+2     2.0, 2.0 pF  100001   reference
+3     1.6, 2.4 pF  100001   reference
+4     1.6, 2.4 pF  011110   reference
+5     2.0, 2.0 pF  011110   reference
+6     2.4, 1.6 pF  011110   reference
+===== ============ ======== ==========================
 
 Codes 100001 and 011110 use every bit, so a step that is wrong, missing or
 on the wrong bit shows. The planted fault ``tests/faults/code_bits_swapped.patch``
 crosses D1 and D0 at the array's instance, which the array deck cannot see.
 On a patched copy at tt every point moved by about 25 mV, one step, and the
-figure read 4.30 %.
+figure read 4.30 % (first arrangement below).
+
+The first arrangement of the bench ran the charge amplifier's points and
+the reference in two whole-circuit runs, each after its own lead-in, with
+the reference in the order −FS, rest, +FS at 100001 and +FS, rest, −FS at
+011110. One run after one lead-in takes 26 cycles instead of 34 and saves
+about 30 % of the bench's time. The lead-in and tolerance comparisons below
+were made on the first arrangement, except where a line says otherwise.
 
 Lead-in
 ~~~~~~~
@@ -110,39 +121,34 @@ The bench uses 8 cycles at every corner, the shortest that moves no value by
 0.06 mV (a tenth of the agreement limit) when it is lengthened by two cycles
 at all three corners.
 
-Point 1 holds through the lead-in, so one run with a long first point gives
-its value for every lead-in. The other five points were compared in runs of
-the reference deck with the lead-in as set and two cycles longer.
-
 ========= ========================================== ================================
-Corner    Point 1, lead-in against two cycles more    Six points, 8 against 10 cycles
+Corner    First point, lead-in against two more       Six points, 8 against 10 cycles
 ========= ========================================== ================================
-tt        3 cycles: 0.345 mV, 4 cycles: 0.017 mV      0.022 mV (point 6)
-ss_cold   6 cycles: 0.139 mV, 7 cycles: 0.036 mV      0.041 mV (point 1)
-ff_hot    7 cycles: 0.064 mV, 8 cycles: 0.022 mV      0.022 mV (point 1)
+tt        3 cycles: 0.345 mV, 4 cycles: 0.017 mV      0.022 mV
+ss_cold   6 cycles: 0.139 mV, 7 cycles: 0.036 mV      0.041 mV
+ff_hot    7 cycles: 0.064 mV, 8 cycles: 0.022 mV      0.022 mV
 ========= ========================================== ================================
 
 Tolerance
 ~~~~~~~~~
 
 The decks run at reltol 1e-4 (the comparator at the default 1e-3) with KLU.
-Halving reltol in every deck moved the figure by less than 0.06 mV at both
-corners where it was run. At ss_cold single points moved by up to 0.1 mV,
-where the dead-zone residual below makes the held values sensitive.
 
-========= ==================== ==================== ========== ===========================
-Corner    As set               reltol halved        Moved      Largest move of one point
-========= ==================== ==================== ========== ===========================
-tt        0.0504 % (0.302 mV)  0.0530 % (0.318 mV)  0.016 mV   0.017 mV (point 1)
-ss_cold   0.1225 % (0.735 mV)  0.1187 % (0.712 mV)  0.023 mV   0.097 mV (point 6)
-========= ==================== ==================== ========== ===========================
+========= ============ ==================== ==================== ==========
+Corner    Arrangement  As set               reltol halved        Moved
+========= ============ ==================== ==================== ==========
+tt        first        0.0504 % (0.302 mV)  0.0530 % (0.318 mV)  0.016 mV
+ss_cold   first        0.1225 % (0.735 mV)  0.1187 % (0.712 mV)  0.023 mV
+ss_cold   one run      0.0790 % (0.474 mV)  @SSHALF@
+========= ============ ==================== ==================== ==========
 
 Results
 -------
 
 Runs of ``signoff sim signoff/lomrin.toml model --corner CORNER`` on the
-commit that added the bench, ring amplifier extracted and the other blocks
-schematic. The model's values come from ``model::points``, without noise.
+bench as it stands (one whole-circuit run), ring amplifier extracted and the
+other blocks schematic. The model's values come from ``model::points``,
+without noise.
 
 Parameter values
 ~~~~~~~~~~~~~~~~
@@ -182,48 +188,48 @@ Held output in mV, transistors, model and the model's difference.
 ========= ===== ============ ============ ============
 Corner    Point Transistors  Model        Difference
 ========= ===== ============ ============ ============
-tt        1     −561.33      −561.18      +0.148
-tt        2     38.19        38.18        −0.013
-tt        3     637.40       637.54       +0.140
-tt        4     561.32       561.24       −0.080
-tt        5     −38.13       −38.13       +0.006
-tt        6     −637.79      −637.49      +0.302
-ss_cold   1     −492.07      −492.80      −0.735
-ss_cold   2     41.47        41.51        +0.043
-ss_cold   3     575.61       575.82       +0.207
-ss_cold   4     492.80       492.82       +0.019
-ss_cold   5     −41.49       −41.49       +0.001
-ss_cold   6     −575.78      −575.80      −0.026
-ff_hot    1     −642.59      −642.49      +0.102
-ff_hot    2     35.00        34.97        −0.031
-ff_hot    3     712.32       712.43       +0.110
-ff_hot    4     642.62       642.60       −0.026
-ff_hot    5     −34.90       −34.87       +0.039
-ff_hot    6     −712.64      −712.33      +0.319
+tt        1     637.69       637.54       −0.149
+tt        2     38.20        38.18        −0.018
+tt        3     −561.43      −561.18      +0.248
+tt        4     −637.69      −637.49      +0.200
+tt        5     −38.14       −38.13       +0.010
+tt        6     561.29       561.24       −0.048
+ss_cold   1     575.79       575.82       +0.027
+ss_cold   2     41.50        41.51        +0.006
+ss_cold   3     −492.33      −492.80      −0.474
+ss_cold   4     −575.47      −575.80      −0.332
+ss_cold   5     −41.50       −41.49       +0.004
+ss_cold   6     493.11       492.82       −0.290
+ff_hot    1     712.54       712.43       −0.103
+ff_hot    2     35.01        34.97        −0.038
+ff_hot    3     −642.72      −642.49      +0.232
+ff_hot    4     −712.52      −712.33      +0.196
+ff_hot    5     −34.91       −34.87       +0.042
+ff_hot    6     642.54       642.60       +0.060
 ========= ===== ============ ============ ============
 
 ========= ================== ========= =================================
 Corner    model_agreement    sndr_db   Row
 ========= ================== ========= =================================
-tt        0.050 %            60.17     met
-ss_cold   0.123 %            60.71     missed, listed in signoff/pending
-ff_hot    0.053 %            59.95     met (SNDR, a stretch row, missed)
+tt        0.041 %            60.17     met
+ss_cold   0.079 %            60.71     met
+ff_hot    0.039 %            59.95     met (SNDR, a stretch row, missed)
 ========= ================== ========= =================================
 
-The model stays within 0.32 mV of the transistors at tt and ff_hot. The
-largest difference is at point 6, whose second conversion after the step
-from rest still carries about 0.3 mV of the servo's reply to the output
-common-mode change, which the model, with no memory between conversions,
-does not have. At ss_cold the effect of bit 0 in the transistors depends on
-the output level (28.48 mV at −FS, 27.62 mV at rest and 27.53 mV at +FS,
-from the amplifier and reference runs), and the model's single step0 of
-27.67 mV cannot follow it. Probed at the end of phase 2 at −FS, the ring
-amplifier comes to rest in its dead zone with −0.06 mV at its input at code
-100000 and −0.22 mV at code 100001, and the summing nodes differ by 0.17 mV
-accordingly, although the output moves by only 29 mV. The residual depends on
-where the amplifier enters its dead zone, not on the output level, so a
-linear model cannot follow it. The INL row, which misses at ss_cold, lists the
-same dead-zone residual among its causes.
+The largest differences at tt and ff_hot, about 0.2 mV, are in the second
+conversion after a step from rest, which still carries the servo's reply to
+the output common-mode change; the model has no memory between conversions.
+At ss_cold the ring amplifier comes to rest anywhere in its dead zone, so the
+held value depends on the conversions before it as well as on the point.
+Probed at the end of phase 2 at −FS in the first arrangement, the amplifier
+rested with −0.06 mV at its input at code 100000 and −0.22 mV at code
+100001, and bit 0 moved the held output by 28.48 mV at −FS, 27.62 mV at rest
+and 27.53 mV at +FS against the array's 27.67 mV. The −FS point at 100001
+read −492.07 mV after the lead-in in the first arrangement (0.735 mV from
+the model, a miss) and −492.33 mV after +FS and rest in one run (0.474 mV).
+The figure at ss_cold therefore depends on the order of the points by about
+0.26 mV, more than a tenth of the limit. The INL row, which misses at
+ss_cold, lists the same dead-zone residual among its causes.
 
 Cost
 ----
@@ -232,26 +238,17 @@ Core time (user plus system from ``/usr/bin/time``) of one
 ``signoff sim signoff/lomrin.toml model --corner CORNER`` run, on a machine
 shared with other simulations:
 
-========= ============
-Corner    Core time
-========= ============
-tt        686 s
-ff_hot    690 s
-ss_cold   720 s
-========= ============
+========= ================= ============
+Corner    First arrangement One run
+========= ================= ============
+tt        686 s             479 s
+ss_cold   720 s             464 s
+ff_hot    690 s             431 s
+========= ================= ============
 
-The reference deck run alone took 405 to 444 s for 22 cycles, about 19 s a
-clock cycle, so its 20 cycles take about 370 s and the amplifier deck's 14
-about 260 s. The capacitor deck takes about 20 s, the noise deck 20 s, the
-comparator deck 8 s and the model's points and sine 6 s.
-
-This is about three times the 4 core-minutes that a bench rerun by a planted
-fault at every corner may take, and it is listed in ``signoff/pending``. The six
-points of the reference alone (12 cycles) take about 230 s before any
-lead-in. Halving reltol cost only 4 to 15 % more, so the tolerance is not what
-makes them slow. The savings within reach are a warm start of the reference
-from the servo's state at the end of the amplifier run (about 6 cycles,
-2 minutes) and running the amplifier's conversions and the reference in one
-transient after one lead-in (about 10 cycles, 3 minutes), which gives up
-keeping the parameters and the reference in separate runs. Neither brings a
-corner under 4 core-minutes.
+The whole-circuit deck takes about 17 s a clock cycle, over nine tenths of
+the bench. The capacitor deck takes about 20 s, the noise deck 20 s, the
+comparator deck 8 s and the model's points and sine 6 s. The bench is still
+about twice the 4 core-minutes that a bench rerun by a planted fault at
+every corner may take, which is listed in ``signoff/pending``. The six points
+of the reference alone (12 cycles) take about 200 s before any lead-in.
