@@ -124,31 +124,78 @@ the kept code.
 Results
 -------
 
-The table gives the range of each figure at each corner, from the run named in
-its first line. The ring amplifier is simulated from its extracted layout
-(capacitance only) in every bench, and the other blocks as schematics with
-estimated wire loads. The Netlist column is the sign-off command's own label,
-which reads schematic for these mixed runs. No figure of this table is from
-the model, whose agreement with the transistors is given in the model bench
-document. The residual rows
-state the offset left after calibration at each baseline (−0.8, 0 and
-+0.8 pF). Rows that miss their limit are listed, with the mechanism, in
-``signoff/pending``.
+The table gives the range of each figure at each corner from the run named
+in its first line. Its Source column marks each row. Extracted rows simulate
+the drawn ring amplifier from its layout (capacitance only) and the other
+analog blocks as schematics with estimated wire loads. Model rows come from
+the real-number model, with parameters from block runs at the same corner.
+The logic rows come from the sequencer's RTL around the model and from its
+routed gates. The noise row is an estimate from .noise and kT/C, because
+ngspice has no periodic noise analysis. Rows that miss their limit are
+listed, with the mechanism, in ``signoff/pending``.
 
 .. include:: results.rst
+
+The power-down row includes the sequencer as kit cells from its routed
+netlist. These cell netlists leak less than the kit's Liberty says (about 10
+and 90 nA at 70 C at tt and ff from the Liberty, 1 to 8 nA simulated), so
+the power-down figure at ff_hot would read about 0.33 µA with the Liberty's
+leakage. The sequencer passes the stock OpenROAD flow on sky130hd with no
+routing violation, with setup checked at the slow Liberty corner and hold at
+the fast one, each with a 5 % derate.
+
+Offsets after calibration
+-------------------------
+
+The residual is the held output at rest after calibration, offsets included,
+in % of the 0.6 V full scale, for each baseline and corner of the whole
+circuit with its logic. The mismatch samples are fixed-seed runs at tt.
+
+.. include:: offsets.rst
+
+The model calibrates over the whole baseline range in ``doc/model_calibration.rst``
+(33 baselines from −0.8 to +0.8 pF at each corner, residual and code for
+each), with parameters from the model bench's block runs at that corner.
+
+Model
+-----
+
+The real-number model (``model/lomrin_model.sv``, described in the model
+reference document) computes each held sample from the gain, offset,
+settling, noise, comparator offset and array steps that the model bench
+measures at the same corner. Its settled output agrees with the transistors
+at six points (−FS, rest and +FS at codes 100001 and 011110) within the
+model_agreement row of the table above.
 
 Figures
 -------
 
-.. image:: plots/calibration.png
+.. image:: plots/transfer.png
 
-Output during calibration at a +0.8 pF baseline at tt (tracking in phase 2, held in phase 1), followed by
-conversions at rest, +FS and −FS.
+Held output over the 17-point sweep with both rest values at 2.4 pF, at each
+corner (linearity bench of the run named above, ring amplifier extracted).
+
+.. image:: plots/inl.png
+
+Deviation of the same sweeps from their end-point lines, with the 0.05 %
+limit.
 
 .. image:: plots/settling.png
 
 Distance of the held output from its final value during a −FS to +FS
-conversion at tt with both rest values at 2.4 pF (first-cut run, schematic).
+conversion at tt with both rest values at 2.4 pF (settle bench of the run
+named above, ring amplifier extracted).
+
+.. image:: plots/calibration.png
+
+Output during calibration at a +0.8 pF baseline at tt (tracking in phase 2,
+held in phase 1), followed by conversions (calibrate bench of the run named
+above, ring amplifier extracted).
+
+.. image:: plots/model_spectrum.png
+
+Spectrum of a full-scale sine of about 200 Hz on the model at 2 MS/s, with
+the model's noise (``make model-sine``, model).
 
 .. image:: plots/ringamp_layout.png
 

@@ -348,6 +348,74 @@ Co-simulation time reversal
    run is void. With the sequencer at 100 ps precision the step back stays
    inside one tick and the message no longer appears.
 
+Sequencer flow and gate-level netlist
+-------------------------------------
+
+Hold buffer leaking at ss
+   The first gate-level netlist drew 5.92 µA in power-down at ss_cold and
+   70 C. Nineteen ``dlygate4sd3_1`` hold buffers drew 311 nA each. A scan of
+   every transistor size of the cell library found that only the kit's ss
+   model of the 0.42/0.5 µm high-threshold PMOS leaks (316 nA at 70 C and
+   70 nA at 0 C, against 0.002 nA for every other size and at tt). The flow
+   now lists that cell under ``DONT_USE_CELLS``, and hold repair uses other
+   buffers.
+
+Flip-flops changing state with their clock still
+   With the phases block's ``ckl`` wired straight to the kit flip-flops, they
+   changed state at CLK-pin edges before ``ckl`` moved, with KLU and with the
+   sparse solver, with and without wiring capacitance. Gear integration
+   still failed at ff_hot, and reltol 1e-4 cured it at more than twice the
+   run time. The power-down bench therefore takes ``ckl`` to the gate-level
+   sequencer through a bridge pair, as ``lomrin`` does for the co-simulated
+   logic, with 9 fF for the logic's clock-pin load, and sets ``xtrtol=7``.
+   The logic's clock edge is ideal in that bench, while the comparator output
+   and every logic output are driven by transistors.
+
+Logic leakage in the power-down figure
+   The gate-level sequencer added 1 to 8 nA to the power-down current at
+   70 C (0.0302 µA at tt, 0.0101 µA at ss_cold, 0.2425 µA at ff_hot, against
+   0.0281, 0.0111 and 0.2346 µA with the bench's fixed code, single
+   ``signoff sim`` runs). The kit's cell netlists carry no junction areas,
+   and their off currents sit near the simulator's conductance floor. The
+   kit's Liberty gives 106 nA at tt and 100 C and 856 nA at ff, 1.95 V and
+   100 C for the same cells, roughly 10 and 90 nA at 70 C, which would put
+   ff_hot near 0.33 µA. The simulated figure is the transistor models' view
+   and is lower than the Liberty's.
+
+Model bench
+-----------
+
+Gain taken apart from the servo
+   The charge amplifier run with the trim held where the plate and Cref
+   charges balance (0.900 V at tt) gave a gain 0.14 % above the whole
+   circuit's, because the servo settles the trim about 40 mV higher and its
+   own charge sets the summing-node common mode, which moves the gain by
+   about 0.11 % a millivolt. Gain and offset come from the whole circuit at
+   code 100000, with the servo.
+
+Charges summed from written currents
+   Summing the written currents of the capacitor deck afterwards was off by
+   up to 0.5 %, because ngspice changes its integration method at
+   breakpoints. Each held node's current is integrated by the simulator into
+   1 pF.
+
+Settling fitted to the tail
+   A fit of the settling tail alone gave tau of 40 ns at ss_cold, where the
+   amplifier creeps in its dead zone, and left the model 0.9 mV short at the
+   hold instant. The fit now makes the model cross half the step and enter a
+   band of 0.1 % of the step when the circuit does.
+
+Agreement at ss_cold and the order of the points
+   With the charge amplifier's points and the reference in separate runs,
+   the model missed at ss_cold by 0.123 % of full scale (0.735 mV at −FS with
+   code 100001, reached straight from the lead-in). Bit 0 moved the held
+   output by 28.48 mV at −FS and 27.53 mV at +FS against the array's 27.67 mV,
+   because the ring amplifier rests anywhere in its dead zone. In one run,
+   with the reference ordered +FS, rest, −FS at 100001 so that it continues
+   from the last charge amplifier point, the same point reads 0.26 mV closer
+   and the figure is 0.079 %. The ss_cold figure thus depends on the history
+   of the points by more than a tenth of the limit.
+
 Rows still open
 ---------------
 

@@ -139,7 +139,7 @@ Corner    Arrangement  As set               reltol halved        Moved
 ========= ============ ==================== ==================== ==========
 tt        first        0.0504 % (0.302 mV)  0.0530 % (0.318 mV)  0.016 mV
 ss_cold   first        0.1225 % (0.735 mV)  0.1187 % (0.712 mV)  0.023 mV
-ss_cold   one run      0.0790 % (0.474 mV)  @SSHALF@
+ss_cold   one run      0.0790 % (0.474 mV)  0.0724 % (0.434 mV)  0.040 mV
 ========= ============ ==================== ==================== ==========
 
 Results

@@ -107,7 +107,7 @@ set output '[file join $output inl.png]'
 set xlabel 'sensor change per side (pF)'
 set ylabel 'deviation from the end-point line (% of full scale)'
 set grid
-set key left bottom
+set key left top
 set title 'INL, 17-point sweep, rest values 2.4 pF, $label'
 plot '$transfer' index 0 using 1:3 with linespoints title 'tt', \\
      '' index 1 using 1:3 with linespoints title 'ss\\_cold', \\
