@@ -58,8 +58,8 @@ The table gives the range of each figure at each corner, from the run named in
 its first line. The ring amplifier is simulated from its extracted layout
 (capacitance only) in every bench, and the other blocks as schematics with
 estimated wire loads. The Netlist column is the sign-off command's own label,
-which reads schematic for these mixed runs. No figure is from the model, which
-is not built yet. The residual rows
+which reads schematic for these mixed runs. No figure in this table is from
+the model. The residual rows
 state the offset left after calibration at each baseline (−0.8, 0 and
 +0.8 pF). Rows that miss their limit are listed, with the mechanism, in
 ``signoff/pending``.

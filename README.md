@@ -39,8 +39,9 @@ made on commit 3d6738f (`spec/values.csv` in each run folder gives every run;
 `make datasheet` turns the whole-circuit one into `doc/results.rst`). In every
 whole-circuit row the ring amplifier is its extracted layout (capacitance
 only) and the other blocks are schematics with estimated wire loads; the
-sign-off command labels these mixed runs "schematic". No figure is from the
-model, which is not built. The worst corner is named beside each figure.
+sign-off command labels these mixed runs "schematic". No figure in the table
+is from the model, whose own records are in `doc/model_calibration.rst` and
+`doc/model_sine.rst`. The worst corner is named beside each figure.
 
 | Row | Limit | Worst figure | Netlist | Status |
 |---|---|---|---|---|
@@ -134,6 +135,8 @@ from the schematic, an extracted layout or the model.
 | `doc/design_notes.rst` | design failures met while designing, with cause and fix |
 | `doc/timing.rst` | core time of the benches and of CI |
 | `doc/model.rst` | the real-number model: equations, ports, parameter file, runs |
+| `doc/model_calibration.rst` | calibration on the model at 33 baselines and every corner (generated) |
+| `doc/model_sine.rst` | SNDR and spectrum of a full-scale sine on the model at every corner (generated) |
 | `doc/crossed_corners.rst` | block testbenches at the crossed corners (generated) |
 | `doc/tolerance.rst` | the tolerance comparison of the judged benches (generated) |
 
