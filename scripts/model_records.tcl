@@ -234,7 +234,7 @@ proc sine {document plot work} {
         lassign [model::sine_fit $samples $frequency] amplitude dc rest
         set sndr [model::sndr_db $samples $frequency]
         lappend rows [list $corner [format %.1f [expr {$amplitude * 1e3}]] [format %.1f [expr {$rest * 1e6}]] \
-                          [format %.1f $sndr] [expr {$sndr >= $stretch_sndr_db ? "met" : "missed"}]]
+                          [format %.2f $sndr] [expr {$sndr >= $stretch_sndr_db ? "met" : "missed"}]]
         puts "model sine $corner: sndr_db = [format %.2f $sndr]"
         if {$corner eq "tt"} {
             set data [file join $work spectrum_tt.dat]
@@ -253,7 +253,7 @@ set xrange \[10:1e6\]
 set yrange \[-160:10\]
 set grid
 set key off
-set title 'Model, full-scale [format %.1f [expr {$frequency * 2e6}]] Hz sine at 2 MS/s, tt, SNDR [format %.1f $tt_sndr] dB'
+set title 'Model, full-scale [format %.1f [expr {$frequency * 2e6}]] Hz sine at 2 MS/s, tt, SNDR [format %.2f $tt_sndr] dB'
 plot '$data' using 1:2 with lines lw 1"
 
     set lines [list \
