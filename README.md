@@ -140,6 +140,8 @@ from the schematic, an extracted layout or the model.
 | `doc/design_notes.rst` | design failures met while designing, with cause and fix |
 | `doc/timing.rst` | core time of the benches and of CI |
 | `doc/model.rst` | the real-number model: equations, ports, parameter file, runs |
+| `doc/model_calibration.rst` | calibration on the model at 33 baselines and every corner (generated) |
+| `doc/model_sine.rst` | SNDR and spectrum of a full-scale sine on the model at every corner (generated) |
 | `doc/model_bench.rst` | the model's parameters from block runs, its transistor reference and their agreement at each corner |
 | `doc/crossed_corners.rst` | block testbenches at the crossed corners (generated) |
 | `doc/tolerance.rst` | the tolerance comparison of the judged benches (generated) |
