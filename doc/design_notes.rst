@@ -419,6 +419,10 @@ Agreement at ss_cold and the order of the points
 Rows still open
 ---------------
 
+The ripple row, which missed at ff_hot and 0 C with 0.79 mV, was a numerical
+figure of the stability bench at the default reltol, and it holds at every
+corner with the tolerance resolved (0.43 mV at ff_hot and 0 C).
+
 Each row below misses its limit after the attempts listed. Figures are from
 the whole circuit with the extracted ring amplifier unless a figure is marked
 as schematic.
@@ -431,10 +435,6 @@ Settling at ss_cold
    190 to 228 ns in the ring amplifier's own bench. The first-cut sizes give
    186 ns.
 
-Ripple at ff_hot and 0 C
-   First cut 1.33 mV (schematic). CC of 4 pF 0.70 mV (schematic). The
-   saturated tail 0.70 mV on the schematic and 0.97 mV extracted, with 1 mV
-   at tt. The first-cut sizes with CC of 4 pF give 0.79 mV extracted.
 
 Noise
    CC of 2, 4 and 8 pF gave 653, 529 and 491 µV at ff_hot (schematic). CC is

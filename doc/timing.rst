@@ -27,11 +27,20 @@ with an empty HOME, on this 8-core machine.
      - 23 minutes
      - calibrate at 10 ns; over the 150 core-minute budget, listed in
        ``signoff/pending``
+   * - df85daf
+     - 238 core-minutes
+     - 50 minutes
+     - the model bench, the flow and the gate-level power-down bench added,
+       stability at reltol 2e-4; three model bench runs of a make target
+       shared the machine; over the budget, listed in ``signoff/pending``
 
-On two cores the 157 core-minutes take about 80 minutes, inside the 120
-minutes that CI allows. The whole-circuit benches take most of it: 17
-calibrate runs of about 3 core-minutes, 6 linearity runs of about 10, and 18
-stability runs of about 2 (14 for the rows and 4 for the planted CLA fault).
+The run on df85daf holds 17 calibrate runs of about 3.5 core-minutes, 6
+linearity runs of about 10, 16 stability runs of about 3 (10 for the rows
+and 6 for the planted CLA fault, which is aimed at the stability row), 6
+model bench runs of about 8 (3 for the row and 3 for its planted fault), 3
+settle runs of about 5, and the flow with about 4. On two cores its 238
+core-minutes would take about two hours, at the limit of what CI allows, so
+the model bench and the stability runs are the first to shorten.
 
 Single runs
 -----------
@@ -118,26 +127,41 @@ timing`` was not run for this table.
      - 3 × 2 × 5 µs
      - ring amplifier extracted
      - 385 s
-   * - model, as set
-     - tt
+   * - model, first arrangement (two whole-circuit runs)
+     - tt, ss_cold, ff_hot
      - 7.25 and 10.25 µs whole circuit, block runs
      - ring amplifier extracted
-     - 686 s
-   * - model, as set
-     - ff_hot
-     - 7.25 and 10.25 µs whole circuit, block runs
+     - 686, 720 and 690 s
+   * - model, as set (one whole-circuit run)
+     - tt, ss_cold, ff_hot
+     - 13.25 µs whole circuit, block runs
      - ring amplifier extracted
-     - 690 s
-   * - model, as set
-     - ss_cold
-     - 7.25 and 10.25 µs whole circuit, block runs
+     - 479, 464 and 431 s
+   * - stability, reltol 2e-4 (as set)
+     - ff_hot, 0 C
+     - 5 µs
      - ring amplifier extracted
-     - 720 s
+     - 170 s
+   * - settle, 8 cycles at rest (as set)
+     - ss_cold, both rest values
+     - 2 × 6 µs
+     - ring amplifier extracted
+     - 274 s
+   * - powerdown, gate-level sequencer (as set)
+     - tt, ss_cold, ff_hot at 70 C
+     - 4 µs
+     - ring amplifier extracted, sequencer as kit cells
+     - 90, 95 and 99 s
+   * - flow
+     - no corner
+     - OpenROAD flow of the sequencer and its timing
+     - routed gates
+     - 235 s
 
 The model bench runs at every corner for its row and again for its planted
-fault, so it adds about 70 core-minutes to CI against a budget of 4
-core-minutes a corner (listed in ``signoff/pending``). Its two whole-circuit
-runs take over nine tenths of it.
+fault, so it adds about 45 core-minutes to CI against a budget of 4
+core-minutes a corner (listed in ``signoff/pending``). Its whole-circuit run
+takes over nine tenths of it.
 
 The extracted runs at ff_hot and ss_cold were made with the ring amplifier
 sized with saturated NMOS tails, which has the same device count as the

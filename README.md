@@ -35,42 +35,46 @@ the sign of the held output, cancels the baseline. One conversion takes one
 ## Results
 
 The figures come from the `signoff run` of both configurations that `.ci/run`
-made on commit 3d6738f (`spec/values.csv` in each run folder gives every run;
-`make datasheet` turns the whole-circuit one into `doc/results.rst`). In every
-whole-circuit row the ring amplifier is its extracted layout (capacitance
-only) and the other blocks are schematics with estimated wire loads; the
-sign-off command labels these mixed runs "schematic". The model rows come
-from the `signoff sim` runs of the model bench named in `doc/model_bench.rst`,
-not from a CI run. The worst corner is named beside each figure.
+made on commit df85daf (`spec/values.csv` in each run folder gives every run;
+`make datasheet` turns the whole-circuit one into `doc/results.rst` and
+`doc/offsets.rst`). In every transistor row the ring amplifier is its
+extracted layout (capacitance only) and the other blocks are schematics with
+estimated wire loads; the sign-off command labels these mixed runs
+"schematic". The model rows compare the real-number model, with parameters
+from block runs at the same corner, against those transistors. The worst
+corner is named beside each figure.
 
-| Row | Limit | Worst figure | Netlist | Status |
+| Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| function_typical (full-scale error after calibration, tt, +0.8 pF) | ≤ 4.2 % FS | 0.41 % (tt) | ring amplifier extracted | met |
-| function (every corner, +0.8 pF) | ≤ 4.2 % FS | 2.28 % (ff_hot) | ring amplifier extracted | met |
-| residual (−0.8, 0, +0.8 pF) | ≤ 4 % FS | 2.28 % (ss_cold, 0 pF) | ring amplifier extracted | met |
-| residual_mismatch (4 samples, tt) | ≤ 4 % FS | 0.41 % | ring amplifier extracted | met |
-| calibration_cycles | ≤ 64 | 29 (every corner) | ring amplifier extracted | met |
-| inl (1.6 and 2.4 pF) | ≤ 0.05 % FS | 0.34 % (ss_cold, 2.4 pF); 0.012 % at tt, 0.008 % at ff_hot | ring amplifier extracted | missed |
-| gain_error | ≤ 0.2 % | 0.35 % (ff_hot, 1.6 pF) | ring amplifier extracted | missed |
-| settling (2.4 and 1.6 pF) | ≤ 150 ns | 186.4 ns (ss_cold); 125.3 ns at tt, 146.5 ns at ff_hot | ring amplifier extracted | missed |
-| noise (estimate, 70 C) | ≤ 400 µV rms | 527 µV (ff_hot) | ring amplifier extracted | missed |
-| supply_current (tt) | ≤ 300 µA | 226.9 µA | ring amplifier extracted | met |
-| powerdown_current (70 C, analog blocks only) | ≤ 1 µA | 0.235 µA (ff_hot) | ring amplifier extracted | met |
-| stability (0 and 70 C, 1.6 pF) | ≤ 0.6 mV | 0.79 mV (ff_hot, 0 C), not resolved by the bench's tolerance | ring amplifier extracted | missed |
-| stability_mismatch (4 samples, tt) | ≤ 0.6 mV | 0.47 mV | ring amplifier extracted | met |
-| startup | ≤ 4000 ns | 6001 ns (ff_hot, from the supply ramp) | ring amplifier extracted | missed |
-| ringamp_settling (ring amplifier alone) | ≤ 150 ns | 203.3 ns (ss_cold); 121.0 ns at tt, 132.3 ns at ff_hot | extracted layout | missed |
+| function_typical (full-scale error after calibration, tt, +0.8 pF) | ≤ 4.2 % FS | 0.41 % (tt) | extracted | met |
+| function (every corner, +0.8 pF) | ≤ 4.2 % FS | 2.28 % (ff_hot) | extracted | met |
+| residual (−0.8, 0, +0.8 pF) | ≤ 4 % FS | 2.28 % (ss_cold, 0 pF) | extracted | met |
+| residual_mismatch (4 samples, tt) | ≤ 4 % FS | 0.41 % | extracted | met |
+| calibration_cycles | ≤ 64 | 29 (every corner) | extracted | met |
+| inl (1.6 and 2.4 pF) | ≤ 0.05 % FS | 0.34 % (ss_cold, 2.4 pF); 0.012 % at tt, 0.008 % at ff_hot | extracted | missed |
+| gain_error | ≤ 0.2 % | 0.35 % (ff_hot, 1.6 pF) | extracted | missed |
+| settling (2.4 and 1.6 pF) | ≤ 150 ns | 186.2 ns (ss_cold); 125.8 ns at tt, 146.4 ns at ff_hot | extracted | missed |
+| noise (estimate, 70 C) | ≤ 400 µV rms | 527 µV (ff_hot) | extracted, estimate | missed |
+| supply_current (tt) | ≤ 300 µA | 226.9 µA | extracted | met |
+| powerdown_current (70 C, sequencer as kit cells) | ≤ 1 µA | 0.243 µA (ff_hot) | extracted | met |
+| stability (0 and 70 C, 1.6 pF) | ≤ 0.6 mV | 0.43 mV (ff_hot, 0 C) | extracted | met |
+| stability_mismatch (4 samples, tt) | ≤ 0.6 mV | 0.11 mV | extracted | met |
+| startup | ≤ 4000 ns | 6001 ns (ff_hot, from the supply ramp) | extracted | missed |
+| model_agreement (six points) | ≤ 0.1 % FS | 0.079 % (ss_cold); 0.041 % at tt, 0.039 % at ff_hot | model against extracted | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | model and RTL | met |
+| logic_setup_slack (slow, 5 % derate) | ≥ 0 ns | 8.541 ns | routed gates | met |
+| logic_hold_slack (fast, 5 % derate) | ≥ 0 ns | 0.188 ns | routed gates | met |
+| logic_route | 0 | 0 violations | routed gates | met |
+| ringamp_settling (ring amplifier alone) | ≤ 150 ns | 203.3 ns (ss_cold); 121.0 ns at tt | extracted layout | missed |
 | ring amplifier DRC, LVS | clean, match | no violation, 89 devices and 13 ports matched | layout | met |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | met |
-| model_agreement (model against transistors, six points) | ≤ 0.1 % FS | 0.123 % (ss_cold); 0.050 % at tt, 0.053 % at ff_hot | model, ring amplifier extracted | missed |
-| logic flow rows | | not built | | open |
-| dynamic_range (stretch) | ≥ 63 dB | 58.1 dB (ff_hot) | ring amplifier extracted | missed |
+| dynamic_range (stretch) | ≥ 63 dB | 58.1 dB (ff_hot) | extracted, estimate | missed |
 | sndr_model (stretch) | ≥ 60 dB | 59.95 dB (ff_hot); 60.17 dB at tt, 60.71 dB at ss_cold | model | missed |
 
-Every missed or open row stands in `signoff/pending` with its reason, and
-the attempts made on each are in `doc/design_notes.rst`. The datasheet
-(`doc/datasheet.rst`) gives every corner. Both configurations end SIGNOFF
-OPEN, which is not a sign-off.
+Every missed row stands in `signoff/pending` with its reason, and the
+attempts made on each are in `doc/design_notes.rst`. The datasheet
+(`doc/datasheet.rst`) gives every corner and the offset after calibration at
+each baseline. Both configurations end SIGNOFF OPEN, which is not a
+sign-off.
 
 ## Ports
 
