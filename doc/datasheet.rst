@@ -155,7 +155,11 @@ circuit with its logic. The mismatch samples are fixed-seed runs at tt.
 
 The model calibrates over the whole baseline range in ``doc/model_calibration.rst``
 (33 baselines from −0.8 to +0.8 pF at each corner, residual and code for
-each), with parameters from the model bench's block runs at that corner.
+each, largest residual 2.12 % at tt, 2.31 % at ss_cold and 2.10 % at ff_hot,
+DONE at cycle 29), with parameters from the model bench's block runs at that
+corner. These model records were made with the model bench's first
+arrangement (two whole-circuit runs, commit 91b59ed), whose parameters
+match the present bench's to four digits.
 
 Model
 -----
@@ -163,9 +167,16 @@ Model
 The real-number model (``model/lomrin_model.sv``, described in the model
 reference document) computes each held sample from the gain, offset,
 settling, noise, comparator offset and array steps that the model bench
-measures at the same corner. Its settled output agrees with the transistors
-at six points (−FS, rest and +FS at codes 100001 and 011110) within the
-model_agreement row of the table above.
+measures at the same corner. Capacitors, array steps and the comparator
+come from runs of those blocks alone. Gain, offset and settling come from
+the whole analog circuit at code 100000, because the common-mode servo sets
+the summing nodes' common mode and with it the gain. The model's settled
+output agrees with the transistors at six points (−FS, rest and +FS at codes
+100001 and 011110) within the model_agreement row of the table above. At
+ss_cold the ring amplifier rests anywhere in its dead zone, so the held
+values there depend on the conversions before them by about 0.26 mV, which
+the model, with no memory between conversions, does not follow (model bench
+document).
 
 Figures
 -------
@@ -194,8 +205,9 @@ above, ring amplifier extracted).
 
 .. image:: plots/model_spectrum.png
 
-Spectrum of a full-scale sine of about 200 Hz on the model at 2 MS/s, with
-the model's noise (``make model-sine``, model).
+Spectrum of a full-scale 198.4 Hz sine on the model at 2 MS/s at tt, with
+the model's noise (``make model-sine``, model, SNDR 60.2 dB at tt, 60.7 dB
+at ss_cold and 60.0 dB at ff_hot).
 
 .. image:: plots/ringamp_layout.png
 
