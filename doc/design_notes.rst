@@ -408,7 +408,7 @@ Settling fitted to the tail
 Agreement at ss_cold and the order of the points
    With the charge amplifier's points and the reference in separate runs,
    the model missed at ss_cold by 0.123 % of full scale (0.735 mV at −FS with
-   code 100001, reached straight from the lead-in). Bit 0 moved the held
+   code 100001, reached straight from its lead-in). Bit 0 moved the held
    output by 28.48 mV at −FS and 27.53 mV at +FS against the array's 27.67 mV,
    because the ring amplifier rests anywhere in its dead zone. In one run,
    with the reference ordered +FS, rest, −FS at 100001 so that it continues

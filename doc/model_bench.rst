@@ -80,14 +80,14 @@ The whole-circuit deck (``benches/model/reference.sp``) runs
 ``lomrin_analog`` with the bench sensor, 1 kΩ leads, the ADC load and the
 bench sources, at rest 2 pF and baseline 0, with H off and the code and
 sensor set by bench sources with 0.5 ns edges. The sensor sits at −FS with
-code 100000 through the lead-in. Each point then lasts two conversions and
+code 100000 through the servo lead-in. Each point then lasts two conversions and
 the second is read, as the model runs its points. The first three points
 give the charge amplifier's parameters and the last six are the reference.
 
 ===== ============ ======== ==========================
 Point csp, csn     Code     Use
 ===== ============ ======== ==========================
-A1    1.6, 2.4 pF  100000   gain (end of the lead-in)
+A1    1.6, 2.4 pF  100000   gain (end of lead-in)    
 A2    2.0, 2.0 pF  100000   offset
 A3    2.4, 1.6 pF  100000   gain, slew and tau
 1     2.4, 1.6 pF  100001   reference
@@ -108,7 +108,7 @@ The first arrangement of the bench ran the charge amplifier's points and
 the reference in two whole-circuit runs, each after its own lead-in, with
 the reference in the order −FS, rest, +FS at 100001 and +FS, rest, −FS at
 011110. One run after one lead-in takes 26 cycles instead of 34 and saves
-about 30 % of the bench's time. The lead-in and tolerance comparisons below
+about 30 % of the bench's time. Its lead-in and tolerance comparisons below
 were made on the first arrangement, except where a line says otherwise.
 
 Lead-in
@@ -225,7 +225,7 @@ Probed at the end of phase 2 at −FS in the first arrangement, the amplifier
 rested with −0.06 mV at its input at code 100000 and −0.22 mV at code
 100001, and bit 0 moved the held output by 28.48 mV at −FS, 27.62 mV at rest
 and 27.53 mV at +FS against the array's 27.67 mV. The −FS point at 100001
-read −492.07 mV after the lead-in in the first arrangement (0.735 mV from
+read −492.07 mV straight after its lead-in in the first arrangement (0.735 mV from
 the model, a miss) and −492.33 mV after +FS and rest in one run (0.474 mV).
 The figure at ss_cold therefore depends on the order of the points by about
 0.26 mV, more than a tenth of the limit. The INL row, which misses at

@@ -13,7 +13,7 @@ vpd pd 0 0
 vhs hs 0 0
 vtrk trk 0 {vdd}
 
-* -FS at code 100000 through the lead-in, then rest and +FS at 100000 for
+* -FS at code 100000 through the servo lead-in, then rest and +FS at 100000 for
 * the gain and offset. The reference points follow: +FS, rest, -FS at
 * 100001, then -FS, rest, +FS at 011110. Each point lasts two cycles, and
 * sensor and code change 100 ns into phase 1, as the sequencer's code does.
