@@ -235,3 +235,14 @@ way.
        start-up and slow afterwards would remove the shift and needs its own
        review.
      - not covered by a bench row
+   * - 7
+     - The plan gives one code as 20.5 mV at cap low, which holds only for a
+       1.2 pF Cf. With Cf at its cap-low value (1.06 pF) the same charge
+       step is about 23.3 mV, and a model run with 20.5 mV on a 1.06 pF Cf
+       cannot reach ±0.8 pF (4.3 and 6.7 % of full scale left).
+     - minor
+     - The circuit itself reaches ±0.8 pF at every corner: the model bench
+       measures 23.28 mV a code on 1.059 pF at ff_hot and 27.67 mV on
+       1.348 pF at ss_cold. The sequencer's typed-in cap-low parameter sets
+       pair 20.5 mV with 1.2 pF, as their first lines say.
+     - residual at ±0.8 pF, every corner; model bench parameters
