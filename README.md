@@ -101,8 +101,8 @@ must close its switch with its capacitor already carrying the current sample.
 ## Use
 
 The tools are those of this machine: ngspice 45, Icarus Verilog, Magic,
-Netgen, KLayout, Yosys, OpenROAD with its flow scripts, Tcl with tcllib, and `signoff`, the sign-off command of the
-design flow, which this project needs. Only a run whose last line reads
+Netgen, KLayout, Yosys, OpenROAD with its flow scripts, Tcl with tcllib, and
+`signoff`, the sign-off command of the design flow, which this project needs. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`. The plot targets, which CI does not run, also need
 gnuplot (`apt-get install gnuplot-nox`).
