@@ -33,14 +33,20 @@ with an empty HOME, on this 8-core machine.
      - the model bench, the flow and the gate-level power-down bench added,
        stability at reltol 2e-4; three model bench runs of a make target
        shared the machine; over the budget, listed in ``signoff/pending``
+   * - 93930f4
+     - 214 core-minutes
+     - 41 minutes
+     - documents only since df85daf, the same figures; the machine was
+       otherwise idle for most of the run
 
 The run on df85daf holds 17 calibrate runs of about 3.5 core-minutes, 6
 linearity runs of about 10, 16 stability runs of about 3 (10 for the rows
 and 6 for the planted CLA fault, which is aimed at the stability row), 6
 model bench runs of about 8 (3 for the row and 3 for its planted fault), 3
-settle runs of about 5, and the flow with about 4. On two cores its 238
-core-minutes would take about two hours, at the limit of what CI allows, so
-the model bench and the stability runs are the first to shorten.
+settle runs of about 5, and the flow with about 4. On two cores the 214
+core-minutes of the run on 93930f4 would take close to two hours, at the
+limit of what CI allows, so the model bench and the stability runs are the
+first to shorten.
 
 Single runs
 -----------

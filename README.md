@@ -35,7 +35,7 @@ the sign of the held output, cancels the baseline. One conversion takes one
 ## Results
 
 The figures come from the `signoff run` of both configurations that `.ci/run`
-made on commit df85daf (`spec/values.csv` in each run folder gives every run;
+made on commit df85daf, and a second run on 93930f4 gave the same values (`spec/values.csv` in each run folder gives every run;
 `make datasheet` turns the whole-circuit one into `doc/results.rst` and
 `doc/offsets.rst`). In every transistor row the ring amplifier is its
 extracted layout (capacitance only) and the other blocks are schematics with
