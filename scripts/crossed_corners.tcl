@@ -24,14 +24,6 @@ set crossings {
 # figure, bound type (max, min, or shown for a figure that is only printed)
 # and bound, with the document it comes from.
 set benches {
-    ringamp_tb {
-        blocks "ringamp, autozero, bias"
-        supply {{^\.param vsup=1\.8$} {.param vsup=%s}}
-        checks {
-            {settle_ns max 150 "settling row of the specification"}
-            {ripple_mv max 0.6 "stability row of the specification"}
-        }
-    }
     front_tb {
         blocks "caldac, excitation, cmservo, hold"
         supply {{^\.param vdd=1\.8 vcm=0\.9$} {.param vdd=%s vcm=0.9}}
@@ -63,65 +55,7 @@ set benches {
     }
 }
 
-# kit header for one crossing, with mismatch where the bench asks for it
-proc corner_header {models process resistors capacitors mismatch} {
-    set lines [list "* crossed corner: $process, res $resistors, cap $capacitors"]
-    lappend lines ".param MC_MM_SWITCH=$mismatch" ".param MC_PR_SWITCH=0" \
-        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"
-    foreach name [list parameters_fet_$process parameters_res_$resistors parameters_cap_$capacitors \
-            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend lines ".include $models/continuous/$name.spice"
-    }
-    lappend lines ".include $models/corners/$process.spice" \
-        ".include $models/corners/$process/specialized_cells.spice" \
-        ".include $models/rescap/res_${resistors}__cap_${capacitors}.spice" \
-        ".include $models/rescap/res_${resistors}__cap_${capacitors}__lin.spice"
-    return [join $lines \n]
-}
-
-# copy of a bench: whole lines replaced where each is found exactly once, and
-# the project's includes made absolute
-proc crossed_deck {text header supply temperature replacements root} {
-    set lines [split $text \n]
-    if {[llength [lsearch -all -regexp $lines {^\.temp }]] == 0} {
-        set header "$header\n.temp 27"
-    }
-    set rules [list {^\.lib "\$PDK_ROOT/sky130A/libs\.tech/combined/sky130\.lib\.spice" tt(_mm)?$} $header \
-        {^\.temp 27$} ".temp $temperature"]
-    foreach {pattern format} $replacements {
-        lappend rules $pattern [string map [list %s $supply] $format]
-    }
-    foreach {pattern replacement} $rules {
-        set lines [split [join $lines \n] \n]
-        set found [lsearch -all -regexp $lines $pattern]
-        if {[llength $found] != 1} {
-            error "pattern $pattern found [llength $found] times"
-        }
-        lset lines [lindex $found 0] $replacement
-    }
-    set includes [lsearch -all -regexp $lines {^\.include spice/}]
-    if {[llength $includes] == 0} {
-        error "no include of the project's cells"
-    }
-    foreach index $includes {
-        lset lines $index [regsub {^\.include spice/} [lindex $lines $index] ".include $root/spice/"]
-    }
-    return [join $lines \n]
-}
-
-# "name = value" lines of a log
-proc log_figures {path} {
-    set figures [dict create]
-    set channel [open $path]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    close $channel
-    return $figures
-}
+source [file join $root scripts corners.tcl]
 
 # decks
 file mkdir $folder
@@ -137,41 +71,13 @@ foreach {bench setup} $benches {
         set run [file join $folder ${bench}_$name]
         file mkdir $run
         set channel [open [file join $run run.sp] w]
-        puts $channel [crossed_deck $text $header $supply $temperature [dict get $setup supply] $root]
+        puts $channel [corner_deck $text $header $supply $temperature [dict get $setup supply] $root]
         close $channel
         lappend runs [list $bench $name $run]
     }
 }
 
-# a few ngspice runs at a time, each in its own folder
-set pending $runs
-set running 0
-array set status {}
-proc start_next {} {
-    global pending running status
-    if {[llength $pending] == 0} return
-    set pending [lassign $pending job]
-    lassign $job bench name run
-    set pipe [open "|sh -c {cd $run && ngspice -b run.sp > run.log 2>&1; echo \$?}" r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list finish $pipe $run]
-    incr running
-}
-proc finish {pipe run} {
-    global running status
-    set text [read $pipe]
-    if {![eof $pipe]} {
-        append status($run) $text
-        return
-    }
-    append status($run) $text
-    catch {close $pipe}
-    incr running -1
-    start_next
-    if {$running == 0} { set ::all_done 1 }
-}
-for {set i 0} {$i < $jobs} {incr i} { start_next }
-if {$running > 0} { vwait ::all_done }
+set codes [run_decks [lmap job $runs {lindex $job 2}] $jobs]
 
 # table
 set rows {}
@@ -179,7 +85,7 @@ set broken 0
 foreach job $runs {
     lassign $job bench name run
     set setup [dict get $benches $bench]
-    set code [string trim $status($run)]
+    set code [dict get $codes $run]
     set figures [log_figures [file join $run run.log]]
     set shown {}
     set misses {}

@@ -33,14 +33,19 @@ vp2 p2 0 pulse(0 {vsup} 254.9n 0.2n 0.2n 244.8n {period})
 vp2b p2b 0 pulse({vsup} 0 254.9n 0.2n 0.2n 244.8n {period})
 
 * plate and cref drive, 15 ns ramps at the start of phase 2
+* the cref step is the level that the servo trims to, so the plate and cref charges balance
 vexc exc 0 pulse(0 0.9 255n 15n 15n 233n {period})
-vref cref 0 pulse(0.9 0 255n 15n 15n 233n {period})
+vref cref 0 pulse({trim} 0 255n 15n 15n 233n {period})
 
-* sensor: 1.6 pF per side plus 0.8 pF switched to the other side every conversion during phase 1
+* sensor: sides of rest - 0.4 pF and rest + 0.4 pF, swapped every conversion during phase 1, so the held
+* output alternates between -FS and +FS
+.param rest_pf=1.6
+.param rest={rest_pf*1p}
+.param trim={0.9*rest/2p}
 vsel sel 0 pulse(0 1 100n 1n 1n 499n 1000n)
 vselb selb 0 pulse(1 0 100n 1n 1n 499n 1000n)
-cs0p exc lp 1.6p
-cs0n exc ln 1.6p
+cs0p exc lp {rest-0.4p}
+cs0n exc ln {rest-0.4p}
 csxp exc xp 0.8p
 csxn exc xn 0.8p
 sxp xp lp sel 0 swbench
@@ -70,54 +75,72 @@ clon on 0 1.05p
 
 .control
 set num_threads=1
-save v(op) v(on) v(sp) v(sn) v(ap) v(an) i(vdd)
-tran 0.1n 2000n 0 0.2n
 
-let vod = v(op) - v(on)
-let voc = (v(op) + v(on))/2
-let vic = (v(ap) + v(an))/2
-let vsc = (v(sp) + v(sn))/2
-let idd = -i(vdd)
+* conversions in 1250-1500 ns (p side large, -FS) and 1750-2000 ns (+FS); phase 1 ends at 1750 ns
+* after the -FS conversion and at 2250 ns after the +FS one
+foreach rest 1.6 2.4
+  alterparam rest_pf = $rest
+  reset
+  save v(op) v(on) v(sp) v(sn) v(ap) v(an) i(vdd)
+  save @m.xamp.xs3np.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xamp.xs3nn.msky130_fd_pr__nfet_g5v0d10v5[id]
+  tran 0.1n 2260n 0 0.2n
 
-* conversions in 1250-1500 ns (p side large) and 1750-2000 ns (n side large)
-meas tran vneg find vod at=1498n
-meas tran vpos find vod at=1998n
-let errneg = abs(vod - vneg)
-let errpos = abs(vod - vpos)
-meas tran tneg when errneg=0.6m cross=last from=1250n to=1498n
-meas tran tpos when errpos=0.6m cross=last from=1750n to=1998n
+  let vod = v(op) - v(on)
+  let voc = (v(op) + v(on))/2
+  let vid = v(ap) - v(an)
+  let vsc = (v(sp) + v(sn))/2
+  let idd = -i(vdd)
+  let ilast = (@m.xamp.xs3np.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xs3nn.msky130_fd_pr__nfet_g5v0d10v5[id])/2
 
-meas tran rp1d pp vod from=1709.5n to=1749.5n
-meas tran rp1c pp voc from=1709.5n to=1749.5n
-meas tran rp2d pp vod from=1959.5n to=1999.5n
-meas tran rp2c pp voc from=1959.5n to=1999.5n
+  meas tran vneg find vod at=1498n
+  meas tran vpos find vod at=1998n
+  let errneg = abs(vod - vneg)
+  let errpos = abs(vod - vpos)
+  meas tran tneg when errneg=0.6m cross=last from=1250n to=1498n
+  meas tran tpos when errpos=0.6m cross=last from=1750n to=1998n
 
-meas tran vocm find voc at=1998n
-meas tran vicm find vic at=1748n
-meas tran vicmin min vic from=1000n to=2000n
-meas tran vicmax max vic from=1000n to=2000n
-meas tran vsc1 find vsc at=1748n
-meas tran vsc2 find vsc at=1998n
-meas tran iavg avg idd from=1000n to=2000n
+  meas tran rp1d pp vod from=1709.5n to=1749.5n
+  meas tran rp1c pp voc from=1709.5n to=1749.5n
+  meas tran rp2d pp vod from=1959.5n to=1999.5n
+  meas tran rp2c pp voc from=1959.5n to=1999.5n
 
-let settle_ns = 1e9*max(tneg - 1250n, tpos - 1750n)
-let ripple_mv = 1e3*max(max(rp1d, rp1c), max(rp2d, rp2c))
-let vod_pos_v = vpos
-let vod_neg_v = vneg
-let vod_ideal_v = 2*dcs*0.9/cfk
-let gain_error_pct = 100*((vpos - vneg)/2/vod_ideal_v - 1)
-let offset_mv = 1e3*(vpos + vneg)/2
-let vocm_v = vocm
-let vicm_v = vicm
-let vicm_span_mv = 1e3*(vicmax - vicmin)
-let sum_cm_shift_mv = 1e3*(vsc2 - vsc1)
-* the sensor sees 0.9 V less the summing-node common-mode shift, which the cmservo removes in the full front end
-let gain_error_fixed_cm_pct = 100*((vpos - vneg)/2/vod_ideal_v/(1 - (vsc2 - vsc1)/0.9) - 1)
-let idd_ua = 1e6*iavg
-let ripple_p1_dm_mv = 1e3*rp1d
-let ripple_p1_cm_mv = 1e3*rp1c
-let ripple_p2_dm_mv = 1e3*rp2d
-let ripple_p2_cm_mv = 1e3*rp2c
-print settle_ns ripple_mv ripple_p1_dm_mv ripple_p1_cm_mv ripple_p2_dm_mv ripple_p2_cm_mv vod_pos_v vod_neg_v vod_ideal_v gain_error_pct gain_error_fixed_cm_pct offset_mv vocm_v vicm_v vicm_span_mv sum_cm_shift_mv idd_ua
+  meas tran vidneg find vid at=1498n
+  meas tran vidpos find vid at=1998n
+  meas tran vazneg find vid at=1748n
+  meas tran vazpos find vid at=2248n
+  meas tran ilast1 find ilast at=1748n
+  meas tran ilast2 find ilast at=1998n
+
+  meas tran vocm find voc at=1998n
+  meas tran vicm find v(ap) at=1748n
+  meas tran vsc1 find vsc at=1748n
+  meas tran vsc2 find vsc at=1998n
+  meas tran iavg avg idd from=1000n to=2000n
+
+  let settle_ns = 1e9*max(tneg - 1250n, tpos - 1750n)
+  let ripple_p1_dm_mv = 1e3*rp1d
+  let ripple_p1_cm_mv = 1e3*rp1c
+  let ripple_p2_dm_mv = 1e3*rp2d
+  let ripple_p2_cm_mv = 1e3*rp2c
+  let ripple_mv = max(max(ripple_p1_dm_mv, ripple_p1_cm_mv), max(ripple_p2_dm_mv, ripple_p2_cm_mv))
+  let vod_ideal_v = 2*0.4p*0.9/cfk
+  let gain_error_pct = 100*((vpos - vneg)/2/vod_ideal_v - 1)
+  * the sensor sees 0.9 V less the summing-node common-mode shift, which the servo removes in the whole circuit
+  let gain_error_fixed_cm_pct = 100*((vpos - vneg)/2/vod_ideal_v/(1 - (vsc2 - vsc1)/0.9) - 1)
+  let effective_gain = abs((vpos - vneg)/(vidpos - vidneg))
+  let az_after_pos_uv = 1e6*vazpos
+  let az_after_neg_uv = 1e6*vazneg
+  let az_memory_uv = abs(az_after_pos_uv - az_after_neg_uv)
+  let ilast_p1_na = 1e9*ilast1
+  let ilast_p2_na = 1e9*ilast2
+  let offset_mv = 1e3*(vpos + vneg)/2
+  let vocm_v = vocm
+  let vicm_v = vicm
+  let sum_cm_shift_mv = 1e3*(vsc2 - vsc1)
+  let idd_ua = 1e6*iavg
+
+  echo "rest $rest pF"
+  print settle_ns ripple_mv ripple_p1_dm_mv ripple_p1_cm_mv ripple_p2_dm_mv ripple_p2_cm_mv gain_error_pct gain_error_fixed_cm_pct effective_gain az_after_pos_uv az_after_neg_uv az_memory_uv ilast_p1_na ilast_p2_na offset_mv vocm_v vicm_v sum_cm_shift_mv idd_ua
+end
 .endc
 .end
