@@ -6,7 +6,7 @@ LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
 .PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean \
-	crossed ringamp-corners tolerance layout drc lvs extract layout-signoff layout-plot model-calibration model-sine \
+	crossed ringamp-corners wiring-budget tolerance layout drc lvs extract layout-signoff layout-plot model-calibration model-sine \
 	flow gl-netlist calibration-mismatch
 
 all: logic
@@ -119,6 +119,10 @@ crossed:
 # ring amplifier testbench at the locked corners, ff_hot at 0 C and the res/cap crossings
 ringamp-corners:
 	tclsh scripts/ringamp_corners.tcl build/ringamp_corners doc/ringamp_corners.rst 3
+
+# settling at ss_cold against wiring added to each second-stage node, on the schematic
+wiring-budget:
+	tclsh scripts/wiring_budget.tcl build/wiring doc/wiring_budget.rst ss_cold 0 2 3 4 5 6 8
 
 # each judged bench as set and with half its tolerance, at its worst corner
 TOLERANCE_RUNS := linearity:ff_hot:sensor=1.6p settle:ss_cold stability:ff_hot:temp=0,sensor=1.6p calibrate:tt:baseline=0.8p

@@ -44,10 +44,10 @@ proc rest_figures {path} {
             continue
         }
         if {$rest ne "" && [regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
                 error "$path: $name is not a number: $value"
             }
-            dict set rests $rest $name $value
+            dict set rests $rest $name [expr {double($value)}]
         }
     }
     if {[dict size $rests] == 0} {
