@@ -6,7 +6,7 @@ LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
 .PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean \
-	crossed ringamp-corners tolerance layout drc lvs extract layout-signoff layout-plot model-calibration model-sine \
+	crossed ringamp-corners tolerance layout drc lvs extract netcaps layout-signoff layout-plot model-calibration model-sine \
 	flow gl-netlist calibration-mismatch
 
 all: logic
@@ -100,6 +100,12 @@ lvs: layout
 
 extract: layout
 	signoff extract $(LAYOUT_CONFIG) ringamp
+
+# total extracted capacitance of the second-stage nodes and the first-stage outputs
+NETCAP_NETS := cpp cpn cnp cnn cbp cbn xp xn
+
+netcaps: extract
+	tclsh scripts/netcaps.tcl build/extracted/ringamp.spice $(NETCAP_NETS)
 
 layout-signoff: layout
 	signoff run $(LAYOUT_CONFIG)
