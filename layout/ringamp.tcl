@@ -8,45 +8,53 @@ set output build/layout
 set scratch $output/cells
 
 # floorplan, bottom row first
-# each row names its well (n, p, hvn, hvp, r, c) and its devices from left to right,
-# with the P half on the left mirrored by the N half on the right.
-# "dummy" is a copy of its neighbour with every terminal on the row's rail.
+# each row names its well (n, p, hvn, hvp, r, c, or mixed, where each device keeps its own)
+# and its devices from left to right, with the P half on the left mirrored by the N half on the right.
+# "dummy" is a copy of its neighbour with every terminal on its rail.
 set floorplan {
-    nbias   n   {xpdn xrepen xreptn xrepinn xen xrep2n xrep2en}
-    ntail   n   {dummy xtn0 xtn1 xtn2 xtn3 xtn4 xtn5 xtn6 xtn7 dummy}
+    nbias   n   {xpdn xrepen xrepinn xen xrep2n xrep2en}
+    ntail   n   {dummy xtn0 xtn1 xtn2 xtn3 xreptn xtn4 xtn5 xtn6 xtn7 dummy}
     ninput  n   {dummy xinnp0 xinnn0 xinnp1 xinnn1 xinnn2 xinnp2 xinnn3 xinnp3 dummy}
     pinput  p   {dummy xinpp0 xinpn0 xinpp1 xinpn1 xinpn2 xinpp2 xinpn3 xinpp3 dummy}
-    ptail   p   {dummy xtrip0 xtrin0 xtp0 xtp1 xtpc0 xtp2 xtrip1 xtrin1
+    ptail   p   {dummy xtrip0 xtrin0 xtp0 xtp1 xtpc0 xtp2 xtrip1 xtrin1 xbias xreptp
                  xtrin2 xtrip2 xtp3 xtpc1 xtp4 xtp5 xtrin3 xtrip3 dummy}
-    pbias   p   {xxpoff xpdp xbias xbiasoff xreptp xreptri xrepinp xrep2p xxnoff}
+    pbias   p   {xxpoff xpdp xbiasoff xreptri xrepinp xrep2p xxnoff}
     rd      r   {xrep2a xrdp xrdn xrep2b}
-    nout    hvn {xs3np xs3nn}
-    nswitch n   {xrbswpn xs2np xs2nn xrbswnn}
-    rb      r   {xrbp xrbn}
-    pswitch p   {xcppoff xrbswpp xs2pp xs2pn xrbswnp xcpnoff}
-    pout    hvp {xs3pp xs3pn}
+    out     mixed {xs3pp xcppoff xs2pp xrbp xrbswpp xrbswpn xs2np xs3np
+                   xs3nn xs2nn xrbswnn xrbswnp xrbn xs2pn xcpnoff xs3pn}
     ncmfb   n   {xswcpn xswopn xswctn xswonn xswcnn}
     pcmfb   p   {xswctp xswcpp xswopp xswonp xswcnp xctloff}
     cmfb    c   {xcsp xcsn}
 }
 
-# rows drawn upside down, so that their drains and sources face the row below
-set flipped {ninput ptail nout pswitch}
+# rows or devices drawn with the gate contact on top, so that their drains and sources face the row below.
+# The last stage is drawn so, which puts its gate in the same channel as the second-stage drains.
+set flipped {ninput ptail xs3pp xs3np xs3nn xs3pn}
 
-# resistor rows drawn lengthwise, so that both ends reach the channel above
-set turned {rb}
+# resistor rows or resistors drawn lengthwise, so that both ends reach the channel above
+set turned {xrbp xrbn}
+
+# rows inside a tap ring of their own
+set ringed {pinput ninput}
+
+# rows aligned on the tops of their guard rings, so that short devices still reach the channel above
+# with short risers
+set hung {out}
 
 # nets whose trunks are placed first, nearest their pins
 set trunk_order {cpp cpn cnp cnn cbp cbn xp xn}
 
 # the second-stage nodes are kept away from the nodes that drive them and from the outputs,
-# whose coupling they would see multiplied by the stage gain
+# whose coupling they would see multiplied by the stage gain. No trunk of another net crosses their tracks.
 set quiet {cpp cpn cnp cnn cbp cbn}
 set loud {xp xn OP ON}
 
 # spacing
 set device_gap 200
-set hv_gap 600
+set hv_gap 400
+set well_gap 300
+set ring_gap 120
+set ring_width 34
 set track_pitch 160
 set track_width 70
 set trunk_pitch 200
@@ -217,9 +225,11 @@ proc cell_geometry {model path {turn 0}} {
     dict for {layer rects} $shapes {
         set all [concat $all $rects]
     }
-    set geometry [dict create fixed $fixed extent [bounds $all] ring "" nwell ""]
+    set geometry [dict create fixed $fixed extent [bounds $all] ring "" ring_top "" nwell ""]
     if {[dict exists $shapes locali]} {
-        dict set geometry ring [lindex [bounds [dict get $shapes locali]] 1]
+        lassign [bounds [dict get $shapes locali]] - low - high
+        dict set geometry ring $low
+        dict set geometry ring_top $high
     }
     if {[dict exists $shapes nwell]} {
         dict set geometry nwell [bounds [dict get $shapes nwell]]
@@ -312,6 +322,22 @@ proc via3 {x y} {
     centred via3 $x $y 64 64
 }
 
+# quarter turn of a lengthwise resistor: its first node's end faces the row's other devices on that net,
+# else the middle of the row
+proc resistor_turn {name members left} {
+    set first [lindex [dict get $::devices $name nodes] 0]
+    set position [lsearch $members $name]
+    set before 0
+    set after 0
+    foreach other $members {
+        if {$other eq $name || $first ni [dict get $::devices $other nodes]} continue
+        if {[lsearch $members $other] < $position} { incr before } else { incr after }
+    }
+    if {$before > $after} { return 270 }
+    if {$after > $before} { return 90 }
+    return [expr {$left ? 90 : 270}]
+}
+
 # read and generate
 lassign [read_netlist $netlist $cell] devices order
 file mkdir $scratch
@@ -330,23 +356,79 @@ foreach {row well names} $floorplan {
             puts "floorplan: $name is not in $netlist, skipped"
         }
     }
+    if {[lsearch -all -inline -not $members dummy] eq {}} {
+        puts "floorplan: row $row has no devices, left out"
+        continue
+    }
     lappend rows $row $well $members
 }
 
-# devices the floorplan does not name go to overflow rows of their own kind
+# well of one device, from its model
+proc device_kind {model} {
+    switch -glob $model {
+        *g5v0d10v5* { return [expr {[string match *nfet* $model] ? "hvn" : "hvp"}] }
+        *nfet*      { return n }
+        *pfet*      { return p }
+        *res*       { return r }
+        default     { return c }
+    }
+}
+
+dict for {name device} $devices {
+    dict set devices $name kind [device_kind [dict get $device model]]
+}
+
+# terminals of a device, without its body
+proc terminals {name} {
+    set nodes [dict get $::devices $name nodes]
+    set model [dict get $::devices $name model]
+    return [lrange $nodes 0 [expr {[string match *fet* $model] ? 2 : 1}]]
+}
+
+# a device that the floorplan does not name but that touches a second-stage node joins the mixed row
+# beside the device sharing most of those nodes, on its side towards the middle of the row, else it
+# goes to an overflow row of its own kind
 set overflow [dict create]
 foreach name $order {
     if {$name in $placed} continue
-    set model [dict get $devices $name model]
-    switch -glob $model {
-        *g5v0d10v5* { set well [expr {[string match *nfet* $model] ? "hvn" : "hvp"}] }
-        *nfet*      { set well n }
-        *pfet*      { set well p }
-        *res*       { set well r }
-        default     { set well c }
+    set anchor ""
+    set best 0
+    set nets {}
+    foreach net [terminals $name] {
+        if {$net in $quiet} { lappend nets $net }
     }
-    dict lappend overflow $well $name
-    puts "floorplan: $name placed in the overflow row"
+    foreach {row well members} $rows {
+        if {$well ne "mixed"} continue
+        set middle [expr {([llength $members] - 1) / 2.0}]
+        foreach member $members {
+            set shared 0
+            foreach net [terminals $member] {
+                if {$net in $nets} { incr shared }
+            }
+            # ties go to the device farthest from the middle, which keeps the two halves mirrored
+            set score [expr {$shared == 0 ? 0 : $shared * 1000 + abs([lsearch $members $member] - $middle)}]
+            if {$score > $best} {
+                set best $score
+                set anchor [list $row $member]
+            }
+        }
+    }
+    if {$anchor eq ""} {
+        dict lappend overflow [dict get $devices $name kind] $name
+        puts "floorplan: $name placed in the overflow row"
+        continue
+    }
+    set index 0
+    foreach {row well members} $rows {
+        if {$row eq [lindex $anchor 0]} {
+            set position [lsearch $members [lindex $anchor 1]]
+            if {$position < [llength $members] / 2} { incr position }
+            lset rows [expr {$index + 2}] [linsert $members $position $name]
+            puts "floorplan: $name placed in row $row beside [lindex $anchor 1]"
+        }
+        incr index 3
+    }
+    lappend placed $name
 }
 # capacitors stay in the top row, so that no trunk has to pass their plates
 set lower {}
@@ -378,22 +460,24 @@ foreach {row well members} $rows {
         }
         set neighbour [lindex $members [expr {$i == 0 ? 1 : $i - 1}]]
         set copy [dict get $devices $neighbour]
-        set supply [dict get $rail $well]
+        set supply [dict get $rail [dict get $copy kind]]
         dict set copy nodes [list $supply $supply $supply $supply]
         set dummy ${row}_dummy$i
         dict set devices $dummy $copy
         lappend resolved $dummy
     }
     lappend rows_resolved $row $well $resolved
-    if {$row in $flipped} {
-        foreach name $resolved { dict set devices $name flip 1 }
-    }
-    # the N half turned the other way, so that each resistor's first node faces the middle
-    if {$row in $turned} {
-        set half [expr {[llength $resolved] / 2}]
-        foreach name $resolved {
-            dict set devices $name turn [expr {[lsearch $resolved $name] < $half ? 90 : 270}]
+
+    set half [expr {[llength $resolved] / 2}]
+    set index 0
+    foreach name $resolved {
+        if {$row in $flipped || $name in $flipped} {
+            dict set devices $name flip 1
         }
+        if {$row in $turned || $name in $turned} {
+            dict set devices $name turn [resistor_turn $name $resolved [expr {$index < $half}]]
+        }
+        incr index
     }
 }
 set rows $rows_resolved
@@ -432,49 +516,115 @@ foreach {row well members} $rows {
     }
 }
 
+# gap between two neighbours: wider across a change of well and beside thick-oxide devices
+proc device_spacing {kind other} {
+    if {"c" in [list $kind $other] || [string match hv* $kind] || [string match hv* $other]} {
+        return $::hv_gap
+    }
+    if {$kind ne $other} { return $::well_gap }
+    return $::device_gap
+}
+
 # rows: x positions centred on the middle line, ring bottoms on one line
+# a segment is a run of devices of one kind, with its own well and rail
 set layout_rows {}
 foreach {row well members} $rows {
-    set gap [expr {$well in {hvn hvp c} ? $hv_gap : $device_gap}]
     set width 0
     set items {}
+    set previous ""
     foreach name $members {
+        set kind [dict get $devices $name kind]
+        if {$previous ne ""} {
+            set width [expr {$width + [device_spacing $previous $kind]}]
+        }
         set key [generator [dict get $devices $name]]
-        set geometry [dict get $geometries $key]
-        lassign [dict get $geometry extent] x1 y1 x2 y2
-        lappend items [list $name $key $width]
-        set width [expr {$width + ($x2 - $x1) + $gap}]
+        lassign [dict get $geometries $key extent] x1 y1 x2 y2
+        lappend items [list $name $key $width $kind]
+        set width [expr {$width + ($x2 - $x1)}]
+        set previous $kind
     }
-    set width [expr {$width - $gap}]
     set left [expr {-$width / 2}]
     set cells {}
+    set segments {}
     set bottom 1e9
     set top -1e9
     foreach item $items {
-        lassign $item name key offset
+        lassign $item name key offset kind
         set geometry [dict get $geometries $key]
         lassign [dict get $geometry extent] x1 y1 x2 y2
         set ox [expr {$left + $offset - $x1}]
-        set base [dict get $geometry ring]
+        set base [dict get $geometry [expr {$row in $hung ? "ring_top" : "ring"}]]
         if {$base eq ""} { set base $y1 }
         set oy [expr {-$base}]
         set low [expr {$y1 + $oy}]
-        if {$well eq "c"} { set low [expr {$low - 500}] }
+        if {$kind eq "c"} { set low [expr {$low - 500}] }
         set bottom [expr {min($bottom, $low)}]
         set top [expr {max($top, $y2 + $oy)}]
         lappend cells [list $name $key $ox $oy]
+        set start [expr {$left + $offset}]
+        set end [expr {$start + $x2 - $x1}]
+        if {[llength $segments] > 0 && [lindex $segments end 0] eq $kind} {
+            lset segments end 2 $end
+        } else {
+            lappend segments [list $kind $start $end]
+        }
     }
-    lappend layout_rows [dict create name $row well $well cells $cells \
+    set ring {}
+    if {$row in $ringed} {
+        set ring [list [expr {$left - $ring_gap - $ring_width}] [expr {$bottom - $ring_gap - $ring_width}] \
+            [expr {$left + $width + 160 + $ring_gap + $ring_width}] [expr {$top + $ring_gap + $ring_width}]]
+        set bottom [expr {[lindex $ring 1] - 36}]
+        set top [expr {[lindex $ring 3] + 36}]
+    }
+    lappend layout_rows [dict create name $row well $well cells $cells segments $segments ring $ring \
+        rail [expr {$row in $hung ? -34 : 0}] \
         bottom $bottom top $top right [expr {$left + $width}] left $left]
 }
 
 # pins of every row, in row coordinates (ring bottom at y = 0)
+# in a mixed row a transistor's drain and source are exchanged when that brings each
+# nearer the row's other pins on its net
+proc facing_nodes {row name nodes} {
+    if {[dict get $row well] ne "mixed" || ![string match *fet* [dict get $::devices $name model]]} {
+        return $nodes
+    }
+    set places [dict create]
+    set here 0
+    foreach cell [dict get $row cells] {
+        lassign $cell other key ox
+        set xs {}
+        foreach pin [dict get $::geometries $key pins] { lappend xs [expr {[lindex $pin 0] + $ox}] }
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        if {$other eq $name} {
+            set here $middle
+            continue
+        }
+        set count [expr {[string match *fet* [dict get $::devices $other model]] ? 3 : 2}]
+        foreach net [lrange [dict get $::devices $other nodes] 0 [expr {$count - 1}]] {
+            dict lappend places $net $middle
+        }
+    }
+    set pull {}
+    foreach net [list [lindex $nodes 0] [lindex $nodes 2]] {
+        if {[dict exists $places $net]} {
+            set xs [dict get $places $net]
+            lappend pull [expr {([tcl::mathfunc::max {*}$xs] + [tcl::mathfunc::min {*}$xs]) / 2.0 - $here}]
+        } else {
+            lappend pull 0
+        }
+    }
+    if {[lindex $pull 0] > [lindex $pull 1]} {
+        return [lreplace $nodes 0 2 [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0]]
+    }
+    return $nodes
+}
+
 proc row_pins {row} {
     set pins {}
     foreach cell [dict get $row cells] {
         lassign $cell name key ox oy
         set device [dict get $::devices $name]
-        set nodes [dict get $device nodes]
+        set nodes [facing_nodes $row $name [dict get $device nodes]]
         set geometry [dict get $::geometries $key]
         set index 0
         foreach pin [dict get $geometry pins] {
@@ -483,8 +633,7 @@ proc row_pins {row} {
             incr index
         }
         set model [dict get $device model]
-        set well [dict get $row well]
-        set supply [dict get $::rail $well]
+        set supply [dict get $::rail [dict get $device kind]]
         if {[string match *fet* $model] && [lindex $nodes 3] ne $supply} {
             error "$name: body [lindex $nodes 3] is not the row's rail $supply"
         }
@@ -512,50 +661,112 @@ proc track_order {nets} {
     return [concat $first $middle $last]
 }
 
+# pins of each row with its rails, and the channels each net reaches
+set row_pin_lists {}
+set channel_count [dict create]
+foreach row $layout_rows {
+    set pins [row_pins $row]
+    set rail_y [expr {[dict get $row rail] + 17}]
+    foreach segment [dict get $row segments] {
+        lassign $segment kind start end
+        if {$kind ne "c"} {
+            lappend pins [list [dict get $rail $kind] [expr {$end + 130}] $rail_y body rail]
+        }
+    }
+    lappend row_pin_lists $pins
+    set faces [dict create]
+    foreach pin $pins {
+        dict set faces [lindex $pin 0],[expr {[lindex $pin 3] eq "up"}] 1
+    }
+    foreach face [dict keys $faces] {
+        dict incr channel_count [lindex [split $face ,] 0]
+    }
+}
+
+# tracks of one channel, from its lower edge: a net that stays in this channel shares a track
+# with others whose spans it clears, every other net has a track of its own
+proc assign_tracks {nets pins first} {
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        dict lappend spans $net $x
+    }
+    set levels {}
+    set tracks [dict create]
+    foreach net $nets {
+        set xs [dict get $spans $net]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 100}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 100}]
+        set shared [expr {[dict get $::channel_count $net] == 1}]
+        set found -1
+        if {$shared} {
+            for {set level 0} {$level < [llength $levels]} {incr level} {
+                set free 1
+                foreach span [lindex $levels $level] {
+                    lassign $span a b
+                    if {$a eq "own" || ($x1 < $b + $::track_pitch && $a < $x2 + $::track_pitch)} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set found $level
+                    break
+                }
+            }
+        }
+        if {$found < 0} {
+            lappend levels {}
+            set found [expr {[llength $levels] - 1}]
+        }
+        lset levels $found end+1 [expr {$shared ? [list $x1 $x2] : [list own own]}]
+        dict set tracks $net [expr {$first + $found * $::track_pitch}]
+    }
+    return [list $tracks [llength $levels]]
+}
+
 # vertical stack: gate channel, row, drain and source channel
 set y 0
 set channels {}
 set row_index 0
-foreach row $layout_rows {
-    set pins [row_pins $row]
-    set well [dict get $row well]
-    if {$well ne "c"} {
-        lappend pins [list [dict get $rail $well] [expr {[dict get $row right] + 130}] 17 body rail]
-    }
+foreach row $layout_rows pins $row_pin_lists {
     set down {}
     set up {}
+    set down_pins {}
+    set up_pins {}
     foreach pin $pins {
         lassign $pin net x py side
         if {$side eq "up"} {
             if {$net ni $up} { lappend up $net }
+            lappend up_pins $pin
         } else {
             if {$net ni $down} { lappend down $net }
+            lappend down_pins $pin
         }
     }
-    set down [track_order $down]
-    set up [track_order $up]
 
     set first [expr {$y + $channel_margin + $track_pitch / 2}]
-    set tracks [dict create]
-    set index 0
-    foreach net $down {
-        dict set tracks $net [expr {$first + $index * $track_pitch}]
-        incr index
+    lassign [assign_tracks [track_order $down] $down_pins $first] tracks count
+    set y [expr {$y + 2 * $channel_margin + $count * $track_pitch + $row_gap}]
+    # the channel below a row fills from its top, nearest the row
+    set top_track [expr {$first + ($count - 1) * $track_pitch}]
+    dict for {net track} $tracks {
+        dict set tracks $net [expr {$top_track + $first - $track}]
     }
-    set y [expr {$y + 2 * $channel_margin + [llength $down] * $track_pitch + $row_gap}]
     set base [expr {$y - [dict get $row bottom]}]
     lappend channels [dict create tracks $tracks pins {} row $row_index]
     set down_channel [expr {[llength $channels] - 1}]
 
     set y [expr {$base + [dict get $row top] + $row_gap}]
     set first [expr {$y + $channel_margin + $track_pitch / 2}]
-    set tracks [dict create]
-    set index 0
-    foreach net $up {
-        dict set tracks $net [expr {$first + $index * $track_pitch}]
-        incr index
+    # a hung row's channel above starts just clear of its pin pads, which shortens every riser
+    if {[dict get $row name] in $hung && $up_pins ne {}} {
+        set highest [tcl::mathfunc::max {*}[lmap pin $up_pins { lindex $pin 2 }]]
+        set first [expr {$base + $highest + 120}]
+        set y [expr {$first - $channel_margin - $track_pitch / 2}]
     }
-    set y [expr {$y + 2 * $channel_margin + [llength $up] * $track_pitch}]
+    lassign [assign_tracks [track_order $up] $up_pins $first] tracks count
+    set y [expr {$y + 2 * $channel_margin + $count * $track_pitch}]
     lappend channels [dict create tracks $tracks pins {} row $row_index]
     set up_channel [expr {[llength $channels] - 1}]
 
@@ -593,6 +804,25 @@ foreach net $trunk_order {
 foreach net [lsort [dict keys $spread]] {
     if {[dict get $spread $net] > 1 && $net ni $trunked} { lappend trunked $net }
 }
+# spans of the second-stage tracks and their risers, which other trunks keep clear of
+set quiet_spans {}
+foreach channel $channels {
+    set xs [dict create]
+    set ys [dict create]
+    foreach pin [dict get $channel pins] {
+        lassign $pin net x y
+        if {$net in $quiet} {
+            dict lappend xs $net $x
+            dict lappend ys $net $y [dict get $channel tracks $net]
+        }
+    }
+    dict for {net list} $xs {
+        set heights [dict get $ys $net]
+        lappend quiet_spans [list $net [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list] \
+            [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]]
+    }
+}
+
 set trunks [dict create]
 set taken {}
 foreach net $trunked {
@@ -603,6 +833,14 @@ foreach net $trunked {
     for {set k 0} {1} {incr k} {
         set x [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]
         set free 1
+        foreach span $quiet_spans {
+            lassign $span onet x1 x2 y1 y2
+            if {$onet ne $net && $x > $x1 - 200 && $x < $x2 + 200 && $low <= $y2 + $track_pitch && $y1 <= $high + $track_pitch} {
+                set free 0
+                break
+            }
+        }
+        if {!$free} continue
         foreach other $taken {
             lassign $other ox olow ohigh onet
             set apart [expr {($net in $quiet && $onet in $loud) || ($net in $loud && $onet in $quiet) ? 4 : 1}]
@@ -625,8 +863,7 @@ box values 0 0 0 0
 
 foreach row $layout_rows {
     set base [dict get $row base]
-    set well [dict get $row well]
-    set nwell {}
+    set nwell [dict create]
     foreach item [dict get $row cells] {
         lassign $item name key ox oy
         set geometry [dict get $geometries $key]
@@ -642,24 +879,65 @@ foreach row $layout_rows {
         identify $name
         if {[dict get $geometry nwell] ne ""} {
             lassign [dict get $geometry nwell] a b c d
-            lappend nwell [list [expr {$a + $ox}] [expr {$b + $oy + $base}] \
+            dict lappend nwell [dict get $devices $name kind] [list [expr {$a + $ox}] [expr {$b + $oy + $base}] \
                 [expr {$c + $ox}] [expr {$d + $oy + $base}]]
         }
     }
 
-    # one well over the row and one li rail through the guard rings
-    if {$well eq "p" && $nwell ne {}} {
-        rect nwell {*}[bounds $nwell]
-    }
-    if {$well ne "c"} {
-        set x1 [dict get $row left]
-        set x2 [expr {[dict get $row right] + 160}]
-        rect locali $x1 $base $x2 [expr {$base + 34}]
-        set x [expr {[dict get $row right] + 130}]
-        set y [expr {$base + 17}]
+    # one well over each run of pmos devices and one li rail through the guard rings
+    set ring [dict get $row ring]
+    foreach segment [dict get $row segments] {
+        lassign $segment kind x1 x2
+        if {$kind eq "c"} continue
+        set x2 [expr {$x2 + 160}]
+        if {$ring ne ""} {
+            set x1 [lindex $ring 0]
+            set x2 [lindex $ring 2]
+        }
+        set inside {}
+        if {$kind eq "p" && [dict exists $nwell p]} {
+            foreach box [dict get $nwell p] {
+                set middle [expr {([lindex $box 0] + [lindex $box 2]) / 2}]
+                if {$middle >= [lindex $segment 1] && $middle <= [lindex $segment 2]} { lappend inside $box }
+            }
+        }
+        if {$inside ne {}} {
+            set well [bounds $inside]
+            if {$ring ne ""} {
+                lassign $ring a b c d
+                set well [bounds [list $well [list [expr {$a - 36}] [expr {$b + $base - 36}] \
+                    [expr {$c + 36}] [expr {$d + $base + 36}]]]]
+            }
+            rect nwell {*}$well
+        }
+        set y [expr {$base + [dict get $row rail]}]
+        rect locali $x1 $y $x2 [expr {$y + 34}]
+        set x [expr {[lindex $segment 2] + 130}]
+        set y [expr {$y + 17}]
         centred locali $x $y 60 60
         centred metal1 $x $y 64 64
         centred mcon $x $y 34 34
+    }
+
+    # tap ring of the row's own well, joined to its rail
+    if {$ring ne ""} {
+        lassign $ring x1 y1 x2 y2
+        set y1 [expr {$y1 + $base}]
+        set y2 [expr {$y2 + $base}]
+        set kind [lindex [dict get $row segments] 0 0]
+        set tap [expr {$kind eq "p" ? "nsubdiff" : "psubdiff"}]
+        set w $ring_width
+        set sides [list [list $x1 $y1 $x2 [expr {$y1 + $w}]] [list $x1 [expr {$y2 - $w}] $x2 $y2] \
+            [list $x1 $y1 [expr {$x1 + $w}] $y2] [list [expr {$x2 - $w}] $y1 $x2 $y2]]
+        foreach side $sides {
+            rect $tap {*}$side
+            rect locali {*}$side
+        }
+        set inset 100
+        rect ${tap}cont [expr {$x1 + $inset}] $y1 [expr {$x2 - $inset}] [expr {$y1 + $w}]
+        rect ${tap}cont [expr {$x1 + $inset}] [expr {$y2 - $w}] [expr {$x2 - $inset}] $y2
+        rect ${tap}cont $x1 [expr {$y1 + $inset}] [expr {$x1 + $w}] [expr {$y2 - $inset}]
+        rect ${tap}cont [expr {$x2 - $w}] [expr {$y1 + $inset}] $x2 [expr {$y2 - $inset}]
     }
 }
 
