@@ -516,9 +516,11 @@ foreach {row well members} $rows {
     }
 }
 
-# gap between two neighbours: wider across a change of well and beside thick-oxide devices
+# gap between two neighbours: wider across a change of well, widest between a thick-oxide device's
+# well and a thin-oxide one
 proc device_spacing {kind other} {
-    if {"c" in [list $kind $other] || [string match hv* $kind] || [string match hv* $other]} {
+    set pair [list $kind $other]
+    if {"c" in $pair || ("hvp" in $pair && $kind ne $other) || ("hvn" in $pair && "p" in $pair)} {
         return $::hv_gap
     }
     if {$kind ne $other} { return $::well_gap }
