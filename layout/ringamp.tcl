@@ -527,7 +527,7 @@ proc device_spacing {kind other} {
     return $::device_gap
 }
 
-# rows: x positions centred on the middle line, ring bottoms on one line
+# rows: x positions centred on the middle line, ring bottoms (tops in a hung row) on one line
 # a segment is a run of devices of one kind, with its own well and rail
 set layout_rows {}
 foreach {row well members} $rows {
@@ -583,7 +583,6 @@ foreach {row well members} $rows {
         bottom $bottom top $top right [expr {$left + $width}] left $left]
 }
 
-# pins of every row, in row coordinates (ring bottom at y = 0)
 # in a mixed row a transistor's drain and source are exchanged when that brings each
 # nearer the row's other pins on its net
 proc facing_nodes {row name nodes} {
@@ -621,6 +620,7 @@ proc facing_nodes {row name nodes} {
     return $nodes
 }
 
+# pins of every row, in row coordinates (ring bottom, or ring top in a hung row, at y = 0)
 proc row_pins {row} {
     set pins {}
     foreach cell [dict get $row cells] {
