@@ -25,5 +25,8 @@ for (layer, datatype), colour, dither in layers:
 view.remove_unused_layers()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+# picture of the cell's own aspect, 1400 pixels on its longer side
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 1400.0 / max(box.width(), box.height())
 view.zoom_fit()
-view.save_image(png, 420, 1400)
+view.save_image(png, int(box.width() * scale) + 20, int(box.height() * scale) + 20)
