@@ -87,7 +87,7 @@ xrdn xn v2rep VSS sky130_fd_pr__res_high_po_0p35 l=6
 
 * second-stage replica
 * twice one second stage, limit included, with its input tied to the middle of its rb
-* double size, because the full-size copy's output resistance on the load's centre tap let the common mode ring at ss_cold (129 to 180 ns)
+* double size: a full-size copy settled in 129 ns at ss_cold and 180 ns at ss_rc_low, against 93 and 99 ns
 xrep2l0 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep2l1 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep2l2 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -95,8 +95,8 @@ xrep2l3 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 xrep2l4 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep2l5 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep2p c2p v2rep c2s VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep2a c2p v2rep VSS sky130_fd_pr__res_high_po_1p41 l=13
-xrep2b v2rep c2n VSS sky130_fd_pr__res_high_po_1p41 l=13
+xrep2a c2p v2rep VSS sky130_fd_pr__res_high_po_1p41 l=15
+xrep2b v2rep c2n VSS sky130_fd_pr__res_high_po_1p41 l=15
 xrep2n c2n v2rep c2e VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 4/0.15: opens the replica in power-down
 xrep2en c2e pdb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,13 +104,13 @@ xrep2en c2e pdb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * second stages
 * 3/1 and 8/0.5: about 9 uA at ss_cold, so the stage slews the last-stage gates fast enough there. Half these sizes settled in 160 ns at ss_cold.
 * three 8/1 units from the tail bias cap each stage near 30 uA. Unlimited, the stage drew 32 uA at ff_hot, and its drop across rb put the low-threshold pmos in triode, which held the amplifier at 2641 of gain.
-* rb 13 um of 0.35 um poly, about 12 kohm: 0.1 to 0.15 V of offset at ss_cold and 0.3 to 0.4 V once the limit holds. 11 um left 4600 of gain at ss_cold, 22 um settled in 180 ns.
+* rb 15 um of 0.35 um poly, about 14 kohm: 0.15 to 0.18 V of offset at ss, 0.4 to 0.57 V at tt and ff. With 12 and 13 um phase 2 ended at ss_cold with the output common mode still moving, 16 um settled in 111 to 117 ns at ss.
 * 2/0.15 transmission gates in series with rb open in power-down, so both output devices turn off and the outputs float. An output held at a rail leaked 1.7 uA into VCM through the open low-threshold switches at 70 C.
 xs2lp0 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2lp1 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2lp2 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2pp cpp xp s2p VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrbp cpp cbp VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrbp cpp cbp VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrbswpn cbp pdb cnp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbswpp cbp PD cnp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2np cnp xp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -118,7 +118,7 @@ xs2ln0 s2n IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xs2ln1 s2n IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2ln2 s2n IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2pn cpn xn s2n VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrbn cpn cbn VSS sky130_fd_pr__res_high_po_0p35 l=13
+xrbn cpn cbn VSS sky130_fd_pr__res_high_po_0p35 l=15
 xrbswnn cbn pdb cnn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbswnp cbn PD cnn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2nn cnn xn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
