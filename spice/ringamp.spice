@@ -80,10 +80,10 @@ xxpoff xp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xxnoff xn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * first-stage load
-* the two 6 kohm halves set the first-stage gain near 7.5 and its pole well above the ring frequency. 3 kohm left 68 dB at ff_hot, 30 kohm rang by 47 mV at ss_cold.
+* the two 6.5 kohm halves set the first-stage gain to 6 at ss_rc_low and 9.5 at ff_rc_high. 3 kohm left 68 dB at ff_hot, 30 kohm rang by 47 mV at ss_cold, and 6 or 7 kohm settled ss_rc_low in 103 ns.
 * the centre tap goes to the second-stage trip point, so the load also pulls the first-stage output common mode where the second stage needs it
-xrdp xp v2rep VSS sky130_fd_pr__res_high_po_0p35 l=6
-xrdn xn v2rep VSS sky130_fd_pr__res_high_po_0p35 l=6
+xrdp xp v2rep VSS sky130_fd_pr__res_high_po_0p35 l=6.5
+xrdn xn v2rep VSS sky130_fd_pr__res_high_po_0p35 l=6.5
 
 * second-stage replica
 * twice one second stage, limit included, with its input tied to the middle of its rb
