@@ -87,7 +87,7 @@ xrdn xn v2rep VSS sky130_fd_pr__res_high_po_0p35 l=6.5
 
 * second-stage replica
 * twice one second stage, limit included, with its input tied to the middle of its rb
-* double size: a full-size copy settled in 129 ns at ss_cold and 180 ns at ss_rc_low, against 93 and 99 ns
+* double size: with an 11 um rb a full-size copy settled in 129 ns at ss_cold and 180 ns at ss_rc_low, against 93 and 99 ns
 xrep2l0 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep2l1 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep2l2 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -104,7 +104,7 @@ xrep2en c2e pdb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * second stages
 * 3/1 and 8/0.5: about 9 uA at ss_cold, so the stage slews the last-stage gates fast enough there. Half these sizes settled in 160 ns at ss_cold.
 * three 8/1 units from the tail bias cap each stage near 30 uA. Unlimited, the stage drew 32 uA at ff_hot, and its drop across rb put the low-threshold pmos in triode, which held the amplifier at 2641 of gain.
-* rb 15 um of 0.35 um poly, about 14 kohm: 0.15 to 0.18 V of offset at ss, 0.4 to 0.57 V at tt and ff. With 12 and 13 um phase 2 ended at ss_cold with the output common mode still moving, 16 um settled in 111 to 117 ns at ss.
+* rb 15 um of 0.35 um poly, about 14 kohm: 0.15 to 0.18 V of offset at ss, 0.38 to 0.57 V at tt and ff. 13 um left the output common mode still moving at the end of phase 2 at ss_cold (8000 of gain), 16 um settled in 111 and 117 ns at ss_cold and ss_rc_low.
 * 2/0.15 transmission gates in series with rb open in power-down, so both output devices turn off and the outputs float. An output held at a rail leaked 1.7 uA into VCM through the open low-threshold switches at 70 C.
 xs2lp0 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2lp1 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
