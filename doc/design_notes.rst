@@ -106,6 +106,51 @@ Capacitor row below other rows
    trunks crossed the capacitor metal4 and shorted vctl to VDD. The capacitor
    row is now always the top row.
 
+Wiring budget of the second-stage nodes
+   ``make wiring-budget`` adds one capacitor from each second-stage node to
+   VSS in the ring amplifier's schematic and runs its own bench at ss_cold.
+   With the first-cut sizes it settled in 93.0, 91.8, 93.2 and 96.3 ns with
+   0, 2, 3 and 4 fF on each node, then 116.4, 167.7 and 190.0 ns with 5, 6
+   and 8 fF (``doc/wiring_budget.rst``). The tail lengthens abruptly past
+   4 fF, because the output then rings once more before the last stage
+   enters its dead zone and creeps the rest of the way. The redrawn core had
+   to keep each node under 4 fF of wiring.
+
+Second and last stages in one row
+   The second stages, RB with its power-down transmission gates, the gate
+   pull-ups and the last stages are placed in one row of mixed wells, the
+   P half on the left mirrored by the N half on the right. The last-stage
+   devices have their gate contact on top, so every second-stage node lies
+   on one short metal3 track in the channel above the row, and no trunk of
+   another net crosses its track or risers. A transistor's drain and source
+   are exchanged where that shortens a track. The extracted wiring is 1.6 to
+   2.6 fF on each node beyond the devices' own 1.6 to 2.5 fF, against 5.9 to
+   7.8 fF before. With the first-cut sizes the ring amplifier's own bench
+   then settled in 118.3 ns at ss_cold, 124.3 ns at tt and 133.9 ns at
+   ff_hot extracted (203.3, 121.0 and 132.3 ns before), and 93.0, 125.8 and
+   131.5 ns on the schematic. The row is wider than the rest of the core
+   because RB lies lengthwise, which brings the cell to 112.8 by 240.5 µm
+   (71.2 by 291.5 µm before).
+
+Floorplans of the output row
+   One output row at the bottom of the cell, aligned on the guard-ring
+   bottoms, left 4.9 to 7.2 fF on the nodes, because short devices reached
+   the channel above the tallest one with 6 to 9 µm risers. Aligned on the
+   ring tops, with the nets of one channel sharing track levels, it gave
+   4.2 to 7.0 fF and 138.3 ns at ss_cold. With drains and sources turned
+   towards their nets and other trunks kept off the channel it gave 3.5 to
+   5.4 fF and 125.9 ns, but the bottom position doubled the xp to xn
+   coupling (19.0 against 9.8 fF) and the OP and ON trunk loads. The row now
+   sits next to the first-stage load row, 2 µm from the thin-oxide devices
+   across wells, which brought the xp to xn coupling back to 10.0 fF. A
+   1.5 µm gap between thick- and thin-oxide nwells broke nwell.8.
+
+Replica among the tail units
+   The bias device xbias and the replica tail xreptp sit at the centre of
+   the PMOS tail row and the replica xreptn at the centre of the NMOS tail
+   row, so each mirror sees the same gradient as the units it sets. Each
+   input pair block has its own tap ring tied to its rail.
+
 Calibration array, excitation, common-mode servo and hold
 ---------------------------------------------------------
 
