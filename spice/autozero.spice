@@ -19,6 +19,15 @@ xrspp SP P1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 xrsnn SN P1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsnp SN P1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* summing-node difference
+* the reset switches alone let the sensor's difference charge decay over about 50 ns at ss and 1.62 V, and the
+* amplifier followed it through cc too slowly to finish, so its input at the end of phase 1 kept the sign of the
+* previous conversion
+* 4/0.35 and 8/0.35: twice the reset switches. 10/0.35 and 20/0.35 left less at ss_cold but slowed phase-2
+* settling at ss with res and cap low, which moves by about 1 ns per fF on the summing nodes.
+xrsdn SP P1E SN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsdp SP P1EB SN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * feedback capacitor output plate
 * both cf plates sit at VCM in phase 1, so cf holds no charge when phase 2 connects it to the output
 * 10/0.35: in series with cf inside the loop, a few hundred ohm over the whole output swing
