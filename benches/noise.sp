@@ -58,11 +58,16 @@ vparasiticvalue parasiticvalue 0 {summing_parasitic}
 * frozen at the end of phase 1 moves the output by C*(v(A) - v(far plate))/Cf
 * summed over the summing-node capacitors, plus a term for the amplifier's
 * input capacitance. The summing node itself drops out because CC holds it, so
-* its reset noise needs no kT/C term of its own. The E sources only sense, and
-* their gains are set from the measured capacitors before the noise run.
-.subckt frozen_charge OUT A PLATE REF FP SUM BH B0 B1 B2 B3 B4 B5
+* its reset noise needs no kT/C term of its own. The sensor capacitor reaches
+* the summing node through its lead, so its term also takes the voltage across
+* the lead. Without it the summing node's wideband noise, which the lead keeps
+* off the sensor capacitor, would be counted on that capacitor. The E sources
+* only sense, and their gains are set from the measured capacitors before the
+* noise run.
+.subckt frozen_charge OUT A PLATE SENSE SUMMING REF FP SUM BH B0 B1 B2 B3 B4 B5
 einput o1 0 A 0 1
-esensor o2 o1 PLATE 0 1
+esensor o1a o1 PLATE 0 1
+elead o2 o1a SENSE SUMMING 1
 ereference o3 o2 REF 0 1
 efeedback o4 o3 FP 0 1
 eservo o5 o4 SUM 0 1
@@ -74,9 +79,9 @@ ebit3 o10 o9 B3 0 1
 ebit4 o11 o10 B4 0 1
 ebit5 OUT o11 B5 0 1
 .ends
-xfrozenp frozenp xdut.ap xsensor.plate xdut.xexc.refp_bot xdut.xaz.fp xdut.xservo.sum
+xfrozenp frozenp xdut.ap xsensor.plate xsensor.sensep inp xdut.xexc.refp_bot xdut.xaz.fp xdut.xservo.sum
 + xdut.xdac.bp_h xdut.xdac.bp_0 xdut.xdac.bp_1 xdut.xdac.bp_2 xdut.xdac.bp_3 xdut.xdac.bp_4 xdut.xdac.bp_5 frozen_charge
-xfrozenn frozenn xdut.an xsensor.plate xdut.xexc.refn_bot xdut.xaz.fn xdut.xservo.sum
+xfrozenn frozenn xdut.an xsensor.plate xsensor.sensen inn xdut.xexc.refn_bot xdut.xaz.fn xdut.xservo.sum
 + xdut.xdac.bn_h xdut.xdac.bn_0 xdut.xdac.bn_1 xdut.xdac.bn_2 xdut.xdac.bn_3 xdut.xdac.bn_4 xdut.xdac.bn_5 frozen_charge
 
 .control
@@ -102,6 +107,7 @@ let servo = feedback * (6.92 + 0.15)^2 / (24.34 + 0.15)^2
 let summing = sensor + reference + 64 * unit + feedback + servo + parasitic
 let gain_input = (summing + input * (1 + summing / storage)) / feedback
 let gain_sensor = -sensor / feedback
+let gain_lead = sensor / feedback
 let gain_reference = -reference / feedback
 let gain_servo = -servo / feedback
 let gain_half = -unit / feedback
@@ -114,6 +120,7 @@ let gain_bit5 = -32 * unit / feedback
 foreach side p n
   alter e.xfrozen{$side}.einput gain = $&gain_input
   alter e.xfrozen{$side}.esensor gain = $&gain_sensor
+  alter e.xfrozen{$side}.elead gain = $&gain_lead
   alter e.xfrozen{$side}.ereference gain = $&gain_reference
   alter e.xfrozen{$side}.efeedback gain = -1
   alter e.xfrozen{$side}.eservo gain = $&gain_servo
