@@ -122,7 +122,7 @@ clean:
 crossed:
 	tclsh scripts/crossed_corners.tcl build/crossed doc/crossed_corners.rst 2
 
-# ring amplifier testbench at the locked corners, ff_hot at 0 C and the res/cap crossings
+# ring amplifier testbench at the locked corners, ff_hot at 0 C and the res/cap and supply crossings
 ringamp-corners:
 	tclsh scripts/ringamp_corners.tcl build/ringamp_corners doc/ringamp_corners.rst 3
 

@@ -81,6 +81,112 @@ High-threshold second stage
    that device sits in triode, which caps the stage's gain near 18 and the
    amplifier's effective gain at about 74 dB.
 
+Second stage in triode at ff_hot
+   In the ring amplifier's testbench (``make ringamp-corners``, schematic)
+   the first-cut amplifier reached an effective gain of only 2641 at ff_hot
+   and 1665 at ff with res and cap high, against 8537 at tt. At ff the second
+   stage drew 32 µA, and the drop across RB pushed its low-threshold PMOS
+   into triode, which held that stage's gain at 18 to 22. Three 8/1 PMOS
+   units biased from IBIAS, the PMOS tail's own gate, now feed the source of
+   each second-stage PMOS and cap the stage's current near 30 µA. The stage
+   is twice as wide (3/1 and 8/0.5) for about 9 µA at ss_cold, RB is 15 µm,
+   the replica of the second stage is twice one stage with its own cap, and
+   the first-stage loads are 6.5 kΩ halves. The first, second and last
+   stages then give 8.0, 76 and 27 at tt, 7.5, 112 and 36 at ss_cold and
+   8.1, 90 and 27 at ff_hot, and the effective gain is 15300 to 25500 at
+   every condition of the testbench.
+
+Attempts on the gain over corners
+   Standard-threshold second-stage PMOS of 3/1, 6/1 and 12/1 gave 12100 to
+   26300 at ff, but the stage current fell to 1 to 2 µA at ss and tt and ss
+   oscillated by 116 to 234 mV in phase 2. The 6 kΩ loads alone gave 12900 at
+   tt but 3863 at ff_hot, with the second stage still in triode. Adding a
+   20 µA cap raised ff_hot to 15410, but ss_cold rang for about 140 ns
+   (208.6 ns, 0.57 mV) with the second-stage nodes going from rail to rail.
+   A three-unit cap on the first-cut second stage no longer held at ff
+   (6893). A 4.5 kΩ load did not damp the ringing at ss (210.6 ns). A
+   doubled replica gave 160 ns at ss_cold, a shorter 0.75/0.5 second-stage
+   PMOS 159 ns, RB of 18 or 27 µm 136 and 182 ns, and RB of 22 µm on the
+   doubled stage left 1 to 3 nA in the last stage at ss (gain 3166). RB of
+   11 µm with the caps gave 92.8 ns at ss_cold but 4008 of gain there. A
+   full-size replica saved 21 µA but gave 129 ns at ss_cold and 180 ns at ss
+   with res and cap low, and a 2 pF capacitor on v2rep did not help (the
+   replica's drive matters, not the impedance of v2rep). Last stages of
+   2/0.5 and 0.67/0.5 gave 148 ns. RB swept from 12 to 16 µm gave 85, 92,
+   100, 84 and 111 ns at ss_cold with 4133, 8002, 15230, 21330 and 17000 of
+   gain, and the first-stage load swept from 5.5 to 7.5 kΩ gave 136, 103.5,
+   100.6, 103 and 103 ns at ss with res and cap low, with the gain falling
+   to 5179 at 7.5 kΩ. RB of 15 µm and 6.5 kΩ are kept. The settling at ss
+   jumps by about 30 ns for small changes of RB or load, because the output
+   stops ringing at a random point inside the dead zone.
+
+Effective gain at ss read from the common mode
+   At ss the testbench's effective gain with 4 fF added on each second-stage
+   node fell to 3757, although the differential output stayed within
+   0.05 mV over the last 100 ns. The output common mode fell by 1.4 to
+   2.4 mV there, moved only by about 20 nA of NMOS current with the last
+   PMOS off, and the two sides' feedback factors differ by about 0.03 with
+   the sensor's sides 0.8 pF apart, which turns that drift into 50 to 200 µV
+   at the amplifier's input.
+
+Auto-zero memory from the summing-node reset
+   In the ring amplifier's testbench at ss_cold the amplifier's input at the
+   end of phase 1 kept ±63.7 µV of the previous conversion (127 µV apart
+   after +FS and −FS conversions, 204 µV at ff with res and cap high). The
+   sensor's charge lands on the summing nodes at the start of phase 1, and at
+   ss and 1.62 V the reset switches let their difference decay with a time
+   constant of about 50 ns. The amplifier, in its weak zone, followed it
+   through CC too slowly to finish. A 4/0.35 and 8/0.35 switch pair across
+   the summing nodes, driven like the reset switches, brought the memory to
+   7.6 µV at ss_cold, 14.8 µV at ss with res and cap low and 61.6 µV at ff
+   with res and cap high on the first-cut amplifier. It also resets the
+   difference of the Cf far plates, which reached the output directly (10 µV
+   before, 0.4 µV after). A 10/0.35 and 20/0.35 pair left 1.6 µV at ss_cold
+   but 48 and 87 µV at the res/cap crossings, and slowed settling at ss with
+   res and cap low to 162.7 ns.
+
+Auto-zero memory from the amplifier's recovery
+   On the first-cut amplifier the rest of the memory was its own recovery
+   from the output swing. About 1 mV was left 40 to 60 ns into phase 1, and
+   the weak-zone loop removed it with a time constant of 70 ns at ff with
+   res and cap high and 150 ns at ss with res and cap low. Output equalisers
+   and an RB bypass in early phase 1 removed it, but the common mode then
+   reached its auto-zero level from above at the weak-zone NMOS current and
+   drifted by 0.4 to 0.6 mV in the last 40 ns of phase 1 at ff. An RB bypass
+   held through phase 1 failed at ss, where the thick-oxide last stage stays
+   subthreshold even with RB shorted, and doubled the frozen noise at
+   ff_hot (370 to 779 µV). None of these is kept. With the resized core the
+   summing-node switch alone leaves at most 2.6 µV at every condition of
+   the testbench, because the higher gain finishes the recovery.
+
+Frozen noise and the sensor lead
+   The noise bench took the charge frozen on the sensor capacitor from the
+   voltage between the plate and the summing node. The sensor reaches the
+   summing node through its 1 kΩ lead, so the summing node's wideband switch
+   noise above the lead's corner (about 66 MHz) was counted on a capacitor
+   that the lead keeps it off. The frozen charge now takes the voltage across
+   the capacitor itself, behind the lead. Each lead then contributes about
+   100 µV, which matches √(kT·Cs)/Cf, and the sign was checked (the opposite
+   sign reads 750 µV). On the schematic with the first-cut amplifier the
+   frozen term fell from 483, 453 and 422 µV to 369, 352 and 329 µV at
+   ff_hot, tt and ss_cold, and the estimate from 533, 508 and 478 µV to 432,
+   420 and 398 µV. The earlier CC comparison and noise figures in these
+   notes were made with the old probe.
+
+Noise terms at each corner
+   With the corrected probe the frozen term is the largest at every corner
+   and reaches the output through a noise gain of about five. At ff_hot and
+   70 C its parts are the auto-zero switches (240 µV: the amplifier-side
+   halves of the T-switches 87 µV each, the CLA switches 86 µV each and the
+   output-side halves 81 µV each), the amplifier (199 µV, almost all from
+   the second-stage NMOS at 100 µV each, which the first stage's gain of
+   about five does little to suppress), the sensor leads (107 µV each) and
+   the Cref ramp resistors (78 µV each). The phase-2 term is about 202 µV and
+   the hold's kT/C 97 µV. ff_hot is the worst corner because Cf is smallest
+   at cap low (1.06 pF), which gives every frozen charge its largest gain to
+   the output. The amplifier's share hardly moves across corners (199 to
+   207 µV), so the last stage's current at ff_hot is not the cause.
+
 Layout
 ------
 

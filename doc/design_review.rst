@@ -246,3 +246,64 @@ way.
        1.348 pF at ss_cold. The sequencer's typed-in cap-low parameter sets
        pair 20.5 mV with 1.2 pF, as their first lines say.
      - residual at ±0.8 pF, every corner; model bench parameters
+
+Ring amplifier over corners
+---------------------------
+
+The plan for the ring amplifier's accuracy at ss_cold and ff_hot was read by
+a fresh reviewer against the netlists, the design notes and short runs of
+the ring amplifier's testbench at the locked corners, before any change was
+made. The last column names the record that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A diagnosis made with the kit's ``ss`` and ``ff`` sections alone,
+       which carry typical resistors and capacitors. At the locked corners
+       the ss_cold miss of the ring amplifier's own bench (203 ns) appears
+       only with the extraction (93 ns on the schematic).
+     - serious
+     - The ss_cold settling is treated as a wiring budget of the
+       second-stage nodes, measured on the schematic (4 fF a node) and met
+       by the redrawn core. ``make ringamp-corners`` and
+       ``make wiring-budget`` load each corner's whole model set.
+     - ringamp_settling, every corner; ``doc/wiring_budget.rst``
+   * - 2
+     - First-stage loads raised tenfold for gain make ss_cold ring by 47 mV
+       in phase 1 and 35 mV in phase 2.
+     - serious
+     - The loads stay the gain-control resistor at 6.5 kΩ, sized at ss, and
+       the gain at ff comes from a second stage held in saturation by its
+       current limit. Each candidate was judged by the ripple in both phases
+       at ss_cold and at ff_hot with 0 C.
+     - stability at 0 and 70 C, every corner; ``doc/ringamp_corners.rst``
+   * - 3
+     - At ss_cold the amplifier's input at the end of phase 1 keeps about
+       ±40 µV of the previous conversion, of the order of the INL limit at
+       the output.
+     - serious
+     - A switch pair across the summing nodes in phase 1, with the higher
+       gain of the resized core, leaves at most 2.6 µV between the two
+       polarities at every condition of the testbench.
+     - ``doc/ringamp_corners.rst``; inl, every corner
+   * - 4
+     - The CI parts add up to more than the measured CI time, and dropping
+       the model bench would still leave CI over its budget.
+     - serious
+     - Not part of this change. The CI time stands in ``signoff/pending``
+       and ``doc/timing.rst`` gives each run.
+     - ``doc/timing.rst``
+   * - 5
+     - The start-up row needs the servo to settle from a supply ramp within
+       four cycles, and it takes 2.0 to 3.5 µs from the preset alone.
+     - serious
+     - Not part of this change. The start-up row stands in
+       ``signoff/pending``.
+     - startup, every corner

@@ -1,4 +1,4 @@
-# the ring amplifier's testbench at the locked corners, ff_hot at 0 C and the res/cap crossings
+# the ring amplifier's testbench at the locked corners, ff_hot at 0 C and the res/cap and supply crossings
 # usage: tclsh scripts/ringamp_corners.tcl RUNFOLDER TABLE.rst [JOBS]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -12,6 +12,8 @@ set conditions {
     ff_hot_0c   ff 1.98 0  low     low
     ss_rc_low   ss 1.62 0  low     low
     ff_rc_high  ff 1.98 70 high    high
+    ss_high_supply ss 1.98 0  high high
+    ff_low_supply  ff 1.62 70 low  low
 }
 
 # figure, how the rest values combine (max, min, absmax), bound type and bound
