@@ -90,7 +90,8 @@ foreach rest 1.6 2.4
   let vid = v(ap) - v(an)
   let vsc = (v(sp) + v(sn))/2
   let idd = -i(vdd)
-  let ilast = (@m.xamp.xs3np.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xamp.xs3nn.msky130_fd_pr__nfet_g5v0d10v5[id])/2
+  * magnitudes, because an extracted netlist may name the drain and source the other way round
+  let ilast = (abs(@m.xamp.xs3np.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xamp.xs3nn.msky130_fd_pr__nfet_g5v0d10v5[id]))/2
 
   meas tran vneg find vod at=1498n
   meas tran vpos find vod at=1998n
