@@ -6,7 +6,7 @@ LOGIC := build/logic/lomrin_ctrl.vvp
 BLOCK_BENCHES := $(wildcard tb/*_tb.sp)
 
 .PHONY: all logic test logic-bench plots datasheet calibrate signoff ci lock pending timing blocks clean \
-	crossed ringamp-corners wiring-budget tolerance layout drc lvs extract netcaps layout-signoff layout-plot model-calibration model-sine \
+	crossed ringamp-corners ringamp-corners-extracted wiring-budget tolerance layout drc lvs extract netcaps layout-signoff layout-plot model-calibration model-sine \
 	flow gl-netlist calibration-mismatch
 
 all: logic
@@ -125,6 +125,11 @@ crossed:
 # ring amplifier testbench at the locked corners, ff_hot at 0 C and the res/cap and supply crossings
 ringamp-corners:
 	tclsh scripts/ringamp_corners.tcl build/ringamp_corners doc/ringamp_corners.rst 3
+
+# the same on the extraction of the drawn ring amplifier
+ringamp-corners-extracted: extract
+	tclsh scripts/ringamp_corners.tcl build/ringamp_corners_extracted doc/ringamp_corners_extracted.rst 3 \
+		build/extracted/ringamp.spice
 
 # settling at ss_cold against wiring added to each second-stage node, on the schematic
 wiring-budget:
