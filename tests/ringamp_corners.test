@@ -69,4 +69,30 @@ test corners-missing-log {a missing log fails} -body {
     rest_figures [file join $scratch none.log]
 } -returnCodes error -match glob -result {*no such file*}
 
+proc write_netlist {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set extracted "X3 VSS cnp OP VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 w=1 l=0.5
+X7 OP cpp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=0.87 w=3 l=0.5
+X12 ON cnn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 w=1 l=0.5
+X15 cnp xp VSS VSS sky130_fd_pr__nfet_01v8 ad=1.16 w=4 l=0.5
+"
+
+test corners-extracted-names {each side's last-stage nmos, whichever way its drain and source are named} -body {
+    last_stage_names [write_netlist a.spice $extracted]
+} -result {xs3np x3 xs3nn x12}
+
+test corners-extracted-missing {a netlist without one side's last stage fails} -body {
+    last_stage_names [write_netlist b.spice [string map {"X12 ON cnn" "X12 ON cnp2"} $extracted]]
+} -returnCodes error -match glob -result {*no last-stage nmos on cnn}
+
+test corners-extracted-twice {two last-stage nmos on one side fail} -body {
+    last_stage_names [write_netlist c.spice "$extracted[string map {X3 X30} [lindex [split $extracted \n] 0]]\n"]
+} -returnCodes error -match glob -result {*more than one last-stage nmos on cnp}
+
 cleanupTests
