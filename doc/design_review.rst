@@ -307,3 +307,59 @@ made. The last column names the record that now covers each case.
      - Not part of this change. The start-up row stands in
        ``signoff/pending``.
      - startup, every corner
+
+Resized core and the summing-node switch
+----------------------------------------
+
+The resized ring amplifier core, the switch pair across the summing nodes in
+phase 1 and the noise bench's new sensor term were reviewed before any of
+them was simulated in the whole circuit. The reviewer ran the ring
+amplifier's testbench on the schematic and on the extraction of the redrawn
+layout at the corners of ``make ringamp-corners``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The resized core loses its gain and settling once extracted. At
+       ss_cold the testbench gives a gain of 4563 and settling of 164.8 ns
+       (17489 and 76 ns on the schematic), because 2 fF on each
+       second-stage node already halves its gain at ss. No drawn row has got
+       below 2 fF.
+     - serious
+     - The resized core is not kept. In the whole circuit it also raised the
+       noise estimate at ff_hot to 1013 µV, since its last stage runs in
+       class A at ff (design notes). A bias that holds the last stage's
+       current over corners is the remaining fix.
+     - settling, inl and noise, every corner (extracted)
+   * - 2
+     - With the resized core extracted, the switch across the summing nodes
+       makes phase 1 ring at ff_hot (3.62 mV, 12 ns period), because the
+       last stage sits at a static 1.19 µA and no dead zone ends the ring.
+     - serious
+     - The switch is kept on the first-cut core, whose last stage carries
+       about 200 nA at ff_hot. There the stability row holds at every corner
+       (whole-circuit run of the results).
+     - stability at 0 and 70 C, every corner; stability_mismatch
+   * - 3
+     - Even with the switch the end-of-phase-1 memory at ss with res and cap
+       low is 53 µV on the extraction, which reaches the output as about
+       0.3 mV, the whole INL limit.
+     - serious
+     - Not fixed. With the first-cut core and the switch the INL at ss_cold
+       falls from 0.34 to 0.10 to 0.14 % of full scale and still misses.
+     - inl at ss_cold
+   * - 4
+     - The sensor term of the noise bench is right, but the estimate still
+       misses its limit (about 432 µV against 400 at ff_hot), and the
+       figures were taken on an earlier core.
+     - moderate
+     - None to the method. The noise row stays open with the figure of the
+       whole-circuit run.
+     - noise at 70 C, every corner

@@ -131,6 +131,9 @@ The other blocks are simulated as schematics with estimated wire loads.
 | `make layout` | draws the ring amplifier into `build/layout/ringamp.gds` |
 | `make drc`, `make lvs`, `make extract` | the sign-off command's DRC, LVS and extraction of the drawn ring amplifier |
 | `make layout-plot` | the layout picture of the datasheet |
+| `make netcaps` | the extracted capacitance of the second-stage nodes and the first-stage outputs of the drawn ring amplifier |
+| `make ringamp-corners`, `make ringamp-corners-extracted` | the ring amplifier's testbench (settling, ripple in each phase, effective gain, the input left at the end of phase 1 after each polarity, the last stage's current) at the three corners, ff_hot at 0 C and the res/cap and supply crossings, on the schematic and on the extraction, into `doc/ringamp_corners.rst` and `doc/ringamp_corners_extracted.rst` |
+| `make wiring-budget` | the ring amplifier's own bench at ss_cold on the schematic with wiring added on each second-stage node, into `doc/wiring_budget.rst` |
 | `make crossed` | block testbenches at the crossings of supply, temperature, process and res/cap, into `doc/crossed_corners.rst` |
 | `make tolerance` | each judged bench as set and with half its tolerance, into `doc/tolerance.rst` |
 | `make blocks` | each block's own testbench at tt |
@@ -159,6 +162,8 @@ from the schematic, an extracted layout or the model.
 | `doc/model_bench.rst` | the model's parameters from block runs, its transistor reference and their agreement at each corner |
 | `doc/calibration_mismatch.rst` | the whole circuit calibrating with four fixed-seed mismatch samples at ss_cold and ff_hot (generated) |
 | `doc/crossed_corners.rst` | block testbenches at the crossed corners (generated) |
+| `doc/ringamp_corners.rst`, `doc/ringamp_corners_extracted.rst` | the ring amplifier's testbench at its corners and crossings, schematic and extracted (generated) |
+| `doc/wiring_budget.rst` | settling at ss_cold against wiring on the second-stage nodes (generated) |
 | `doc/tolerance.rst` | the tolerance comparison of the judged benches (generated) |
 
 ## Layout of the sources
