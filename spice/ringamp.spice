@@ -104,9 +104,10 @@ xrep2en c2e pdb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * second stages
 * 3/1 and 8/0.5: about 9 uA at ss_cold, so the stage slews the last-stage gates fast enough there. Half these sizes settled in 160 ns at ss_cold.
 * four 8/1 units from the tail bias cap each stage near 40 uA. Unlimited, the stage drew 32 uA at ff_hot, and its drop across rb put the low-threshold pmos in triode, which held the amplifier at 2641 of gain.
-* the fourth unit raises the drop across rb where the cap holds (tt and ff), so the last stage idles at 446 nA at ff_hot instead of 1.1 uA and
-* settles there in 65 ns instead of 136 ns extracted. ss does not reach the cap. The replica keeps its six units, because eight took 248 uA at tt.
+* the fourth unit raises the drop across rb where the cap holds (tt and ff), so the last stage idles at 410 nA at ff_hot instead of 1.1 uA and
+* settles there in 57 ns instead of 136 ns extracted. ss does not reach the cap. The replica keeps its six units, because eight took 248 uA at tt.
 * rb 15 um of 0.35 um poly, about 14 kohm: 0.15 to 0.18 V of offset at ss, 0.38 to 0.57 V at tt and ff. 13 um left the output common mode still moving at the end of phase 2 at ss_cold (8000 of gain), 16 um settled in 111 and 117 ns at ss_cold and ss_rc_low.
+* extracted with the present limits and last stage, 14 um left 5270 of gain at ss_cold against 14310 at 15 um.
 * 2/0.15 transmission gates in series with rb open in power-down, so both output devices turn off and the outputs float. An output held at a rail leaked 1.7 uA into VCM through the open low-threshold switches at 70 C.
 * at ss_cold the gates drop 0.25 V against 0.15 V across rb and so widen the dead zone there. 4/0.15 gates dropped 0.03 V but settled ss_cold in 215 ns extracted.
 xs2lp0 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -129,15 +130,17 @@ xrbswnp cbn PD cnn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xs2nn cnn xn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output stages
-* 2.5/0.5 pmos and 0.84/0.5 nmos: about 55 uA of slew at 1.8 V. Four times larger ones overshot beyond what the dead zone could stop.
-* extracted, 3/0.5 and 1/0.5 settled ss_cold in 122 ns and 4/0.5 and 1.33/0.5 rang in phase 1 there by 52 mV, against 111 ns at this size.
+* 2/0.5 pmos and 0.67/0.5 nmos: about 45 uA of slew at 1.8 V, so the common mode overshoots less when phase 2 moves it from the
+* auto-zero level to VCM. Extracted, 3/0.5 and 1/0.5 settled ss_cold in 111 ns with 3923 of gain, as the common mode rang and
+* kicked the differential output out of the dead zone. With a 14 um rb, 1.5/0.5 and 0.5/0.5 slewed too slowly at ss_rc_low (175 ns).
+* With three-unit limits, 4/0.5 and 1.33/0.5 rang by 52 mV in phase 1 at ss_cold.
 * 0.42/0.15: hold the pmos gates at VDD in power-down
 xcppoff cpp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcpnoff cpn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3pp OP cpp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xs3np OP cnp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs3pn ON cpn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xs3nn ON cnn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs3pp OP cpp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3np OP cnp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xs3pn ON cpn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3nn ON cnn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 
 * switched-capacitor cmfb
 * the sense capacitors sit at VCM in phase 1 and move onto the outputs in phase 2, so vctl leaves the bias level by the output common-mode error
