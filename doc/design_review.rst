@@ -291,7 +291,8 @@ made. The last column names the record that now covers each case.
      - serious
      - A switch pair across the summing nodes in phase 1, with the higher
        gain of the resized core, leaves at most 2.6 µV between the two
-       polarities at every condition of the testbench.
+       polarities at every condition of the testbench on the schematic and
+       1.1 µV on the extraction.
      - ``doc/ringamp_corners.rst``; inl, every corner
    * - 4
      - The CI parts add up to more than the measured CI time, and dropping
@@ -333,33 +334,39 @@ layout at the corners of ``make ringamp-corners``.
        second-stage node already halves its gain at ss. No drawn row has got
        below 2 fF.
      - serious
-     - The resized core is not kept. In the whole circuit it also raised the
-       noise estimate at ff_hot to 1013 µV, since its last stage runs in
-       class A at ff (design notes). A bias that holds the last stage's
-       current over corners is the remaining fix.
-     - settling, inl and noise, every corner (extracted)
+     - A 2/0.5 and 0.67/0.5 last stage stops the output common mode ringing
+       at ss in phase 2, and a fourth current-limit unit moves the last
+       stage's idle current at ff_hot from 1.19 µA to 410 nA. Extracted, the
+       gain at ss_cold is then 14310 and the testbench settles in 101.8 ns.
+       On the schematic ss_cold keeps only 3067, so the ss figures still
+       depend on femtofarads. A bias that holds the last stage's current
+       over corners is the remaining fix.
+     - settling and inl, every corner (extracted);
+       ``doc/ringamp_corners_extracted.rst``
    * - 2
      - With the resized core extracted, the switch across the summing nodes
        makes phase 1 ring at ff_hot (3.62 mV, 12 ns period), because the
        last stage sits at a static 1.19 µA and no dead zone ends the ring.
      - serious
-     - The switch is kept on the first-cut core, whose last stage carries
-       about 200 nA at ff_hot. There the stability row holds at every corner
-       (whole-circuit run of the results).
+     - CLA switches of 5/0.35 in place of 10/0.35 put a damping resistance
+       in series with CLA. Phase-1 ripple at ff_hot is then 0.001 mV
+       extracted.
      - stability at 0 and 70 C, every corner; stability_mismatch
    * - 3
      - Even with the switch the end-of-phase-1 memory at ss with res and cap
        low is 53 µV on the extraction, which reaches the output as about
        0.3 mV, the whole INL limit.
      - serious
-     - Not fixed. With the first-cut core and the switch the INL at ss_cold
-       falls from 0.34 to 0.10 to 0.14 % of full scale and still misses.
-     - inl at ss_cold
+     - With the resized last stage and CLA switches the memory is at most
+       1.1 µV at every condition of the testbench (extracted). The INL at
+       ss_cold with 1.6 pF still misses, so another mechanism is left there.
+     - inl at ss_cold; ``doc/ringamp_corners_extracted.rst``
    * - 4
      - The sensor term of the noise bench is right, but the estimate still
        misses its limit (about 432 µV against 400 at ff_hot), and the
        figures were taken on an earlier core.
      - moderate
-     - None to the method. The noise row stays open with the figure of the
-       whole-circuit run.
+     - None to the method. With the kept core the estimate at ff_hot rises,
+       because its last stage runs in class A at ff and the auto-zero loop's
+       noise band widens with the gain. The noise row stays open.
      - noise at 70 C, every corner
