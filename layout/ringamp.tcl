@@ -19,8 +19,6 @@ set floorplan {
     ptail   p   {dummy xtrip0 xtrin0 xtp0 xtp1 xtpc0 xtp2 xtrip1 xtrin1 xbias xreptp
                  xtrin2 xtrip2 xtp3 xtpc1 xtp4 xtp5 xtrin3 xtrip3 dummy}
     pbias   p   {xxpoff xpdp xbiasoff xreptri xrepinp xrep2p xxnoff}
-    s2cap   p   {dummy xs2lp0 xs2lp1 xs2lp2 xs2lp3 xrep2l0 xrep2l1 xrep2l2 xrep2l3
-                 xrep2l4 xrep2l5 xs2ln3 xs2ln2 xs2ln1 xs2ln0 dummy}
     rd      r   {xrep2a xrdp xrdn xrep2b}
     out     mixed {xs3pp xcppoff xs2pp xrbp xrbswpp xrbswpn xs2np xs3np
                    xs3nn xs2nn xrbswnn xrbswnp xrbn xs2pn xcpnoff xs3pn}

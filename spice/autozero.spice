@@ -60,12 +60,11 @@ xaztnn tn P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 xaztnp tn P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * phase-1 load capacitors
-* 5/0.35: the switch resistance in series with cla damps the phase-1 ring where the last stage has no dead zone.
-* 10/0.35 rang with a 12 ns period at ff_hot extracted (3.7 mV) and 20/0.35 by 32 mV. A 4/0.15 standard pair left cla floating at 1.62 V.
-xlapn OP P1 lp VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlapp OP P1B lp VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlann ON P1 ln VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlanp ON P1B ln VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10/0.35: keeps cla tied to the output well above the ring frequency. A 4/0.15 standard pair left it floating at 1.62 V.
+xlapn OP P1 lp VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlapp OP P1B lp VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlann ON P1 ln VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlanp ON P1B ln VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 30/12 twice: about 6 pF in inversion at the 0.75 V trip point
 xclp1 VSS lp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xclp2 VSS lp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -80,67 +80,45 @@ xxpoff xp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xxnoff xn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * first-stage load
-* the two 6.5 kohm halves set the first-stage gain to 6 at ss_rc_low and 9.5 at ff_rc_high. 3 kohm left 68 dB at ff_hot, 30 kohm rang by 47 mV at ss_cold, and 6 or 7 kohm settled ss_rc_low in 103 ns.
+* the two 3 kohm halves cut the first-stage gain to about 5 and move its pole near 300 MHz. With the full gain the loop rang at tt and at ss.
 * the centre tap goes to the second-stage trip point, so the load also pulls the first-stage output common mode where the second stage needs it
-xrdp xp v2rep VSS sky130_fd_pr__res_high_po_0p35 l=6.5
-xrdn xn v2rep VSS sky130_fd_pr__res_high_po_0p35 l=6.5
+xrdp xp v2rep VSS sky130_fd_pr__res_high_po_0p35 l=3
+xrdn xn v2rep VSS sky130_fd_pr__res_high_po_0p35 l=3
 
 * second-stage replica
-* twice one second stage with its input tied to the middle of its rb. Its limit of six units is 1.5 times a stage's, which only ff reaches.
-* double size: with an 11 um rb a full-size copy settled in 129 ns at ss_cold and 180 ns at ss_rc_low, against 93 and 99 ns
-xrep2l0 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrep2l1 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrep2l2 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrep2l3 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrep2l4 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrep2l5 c2s IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrep2p c2p v2rep c2s VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep2a c2p v2rep VSS sky130_fd_pr__res_high_po_1p41 l=15
-xrep2b v2rep c2n VSS sky130_fd_pr__res_high_po_1p41 l=15
-xrep2n c2n v2rep c2e VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 4/0.15: opens the replica in power-down
-xrep2en c2e pdb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* copy of one second stage with its input tied to the middle of its rb
+* full size, because a half-size copy left the output common mode ringing at ss and 0 C
+xrep2p c2p v2rep VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep2a c2p v2rep VSS sky130_fd_pr__res_high_po_0p35 l=11
+xrep2b v2rep c2n VSS sky130_fd_pr__res_high_po_0p35 l=11
+xrep2n c2n v2rep c2e VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.15: opens the replica in power-down
+xrep2en c2e pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stages
-* 3/1 and 8/0.5: about 9 uA at ss_cold, so the stage slews the last-stage gates fast enough there. Half these sizes settled in 160 ns at ss_cold.
-* four 8/1 units from the tail bias cap each stage near 40 uA. Unlimited, the stage drew 32 uA at ff_hot, and its drop across rb put the low-threshold pmos in triode, which held the amplifier at 2641 of gain.
-* the fourth unit raises the drop across rb where the cap holds (tt and ff), so the last stage idles at 410 nA at ff_hot instead of 1.1 uA and
-* settles there in 57 ns instead of 136 ns extracted. ss does not reach the cap. The replica keeps its six units, because eight took 248 uA at tt.
-* rb 15 um of 0.35 um poly, about 14 kohm: 0.15 to 0.18 V of offset at ss, 0.38 to 0.57 V at tt and ff. 13 um left the output common mode still moving at the end of phase 2 at ss_cold (8000 of gain), 16 um settled in 111 and 117 ns at ss_cold and ss_rc_low.
-* extracted with the present limits and last stage, 14 um left 5270 of gain at ss_cold against 14310 at 15 um.
+* 1.5/1 and 4/0.5: about 16 uA at 1.8 V, trip point near the first stage's
+* rb 22 um of 0.35 um poly, about 21 kohm: 0.3 V of offset at 1.8 V, growing with VDD as the last-stage thresholds overlap more. 20 um rang past 150 ns at ss_cold and 24 um at ff_hot.
 * 2/0.15 transmission gates in series with rb open in power-down, so both output devices turn off and the outputs float. An output held at a rail leaked 1.7 uA into VCM through the open low-threshold switches at 70 C.
-* at ss_cold the gates drop 0.25 V against 0.15 V across rb and so widen the dead zone there. 4/0.15 gates dropped 0.03 V but settled ss_cold in 215 ns extracted.
-xs2lp0 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2lp1 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2lp2 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2lp3 s2p IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2pp cpp xp s2p VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrbp cpp cbp VSS sky130_fd_pr__res_high_po_0p35 l=15
+xs2pp cpp xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrbp cpp cbp VSS sky130_fd_pr__res_high_po_0p35 l=22
 xrbswpn cbp pdb cnp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbswpp cbp PD cnp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2np cnp xp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2ln0 s2n IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2ln1 s2n IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2ln2 s2n IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2ln3 s2n IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2pn cpn xn s2n VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrbn cpn cbn VSS sky130_fd_pr__res_high_po_0p35 l=15
+xs2np cnp xp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2pn cpn xn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrbn cpn cbn VSS sky130_fd_pr__res_high_po_0p35 l=22
 xrbswnn cbn pdb cnn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbswnp cbn PD cnn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2nn cnn xn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2nn cnn xn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stages
-* 2/0.5 pmos and 0.67/0.5 nmos: about 45 uA of slew at 1.8 V, so the common mode overshoots less when phase 2 moves it from the
-* auto-zero level to VCM. Extracted, 3/0.5 and 1/0.5 settled ss_cold in 111 ns with 3923 of gain, as the common mode rang and
-* kicked the differential output out of the dead zone. With a 14 um rb, 1.5/0.5 and 0.5/0.5 slewed too slowly at ss_rc_low (175 ns).
-* With three-unit limits, 4/0.5 and 1.33/0.5 rang by 52 mV in phase 1 at ss_cold.
+* 3/0.5 pmos and 1/0.5 nmos: 60 to 70 uA of slew at 1.8 V, enough for 0.4 V in 20 ns. Four times larger ones overshot beyond what the dead zone could stop.
 * 0.42/0.15: hold the pmos gates at VDD in power-down
 xcppoff cpp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcpnoff cpn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3pp OP cpp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3np OP cnp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
-xs3pn ON cpn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3nn ON cnn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xs3pp OP cpp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs3np OP cnp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3pn ON cpn VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs3nn ON cnn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switched-capacitor cmfb
 * the sense capacitors sit at VCM in phase 1 and move onto the outputs in phase 2, so vctl leaves the bias level by the output common-mode error
