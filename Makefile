@@ -124,11 +124,11 @@ crossed:
 
 # ring amplifier testbench at the locked corners, ff_hot at 0 C and the res/cap and supply crossings
 ringamp-corners:
-	tclsh scripts/ringamp_corners.tcl build/ringamp_corners doc/ringamp_corners.rst 3
+	tclsh scripts/ringamp_corners.tcl build/ringamp_corners doc/ringamp_corners.rst 4
 
 # the same on the extraction of the drawn ring amplifier
 ringamp-corners-extracted: extract
-	tclsh scripts/ringamp_corners.tcl build/ringamp_corners_extracted doc/ringamp_corners_extracted.rst 3 \
+	tclsh scripts/ringamp_corners.tcl build/ringamp_corners_extracted doc/ringamp_corners_extracted.rst 4 \
 		build/extracted/ringamp.spice
 
 # settling at ss_cold against wiring added to each second-stage node, on the schematic

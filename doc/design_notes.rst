@@ -187,6 +187,89 @@ Noise terms at each corner
    the output. The amplifier's share hardly moves across corners (199 to
    207 µV), so the last stage's current at ff_hot is not the cause.
 
+Phase-1 ring at ff
+   At ff the resized core's last stage idles at 0.25 to 1.2 µA and has no
+   dead zone. In phase 1 the summing-node switch holds the far plates of CC
+   together, so CLA behind its switch sets the damping, and the extracted
+   amplifier rang with a 12 ns period at ff_hot (3.7 mV, 2147 µV left at the
+   end of phase 1). The on-resistance of the CLA switch in series with CLA
+   acts as a nulling resistor. With 5/0.35 switches in place of 10/0.35 the
+   phase-1 ripple at ff_hot fell to 0.001 mV and the memory to 0.09 µV,
+   and the memory stays under 1.5 µV at every condition of the ring
+   amplifier's testbench (extracted). Switches of 20/0.35 rang by 32 mV.
+
+Output common mode at ss in phase 2
+   At 1.62 V the output common mode moves from its auto-zero level of
+   0.746 V to VCM in every phase 2. With the 3/0.5 and 1/0.5 last stage it
+   overshot to 0.92 V and rang with a period of about 40 ns at ss_cold
+   (extracted), and each swing pushed the differential output out of the
+   dead zone. A 2/0.5 and 0.67/0.5 last stage overshoots to 0.913 V and is
+   steady by about 110 ns, and the extracted gain at ss_cold and at ss with
+   res and cap low rose from 4626 and 3859 to 14310 and 19550. On the
+   schematic ss_cold keeps only 3067 and ss with res and cap low settles in
+   160 ns, because the output stops 0.77 mV from its final value inside the
+   dead zone and creeps at about 6 nA. The ss figures still move with a few
+   femtofarads on the second-stage nodes.
+
+Fourth current-limit unit
+   A fourth 8/1 unit on each second stage raises the drop across RB at tt
+   and ff only, where the limit holds, so the last stage idles at 410 nA at
+   ff_hot (1.19 µA with three units) and settles there in 57 ns (141 ns).
+   The gain at ff falls to 11300 at ff_hot and 7432 at ff with 1.62 V, the
+   second-stage PMOS being pushed towards triode again. The replica keeps
+   six units, because eight raised the testbench's supply at tt to 248 µA.
+
+Sizes tried on the extraction
+   RB of 14 and 16 µm gave 154 and 175 ns at ss_cold. The 2/0.15 power-down
+   gates in series with RB drop 0.25 V at ss_cold against 0.02 V at ff_hot,
+   which widens the dead zone at ss and adds little at ff. Gates of 4/0.15
+   dropped 0.03 V but settled ss_cold in 215 ns, and with RB of 20 µm in
+   127 ns with 0.64 mV of ripple at ss with res and cap low. First-stage
+   loads of 5.5 and 7.5 kΩ gave 162 and 192 ns at ss_cold. CC of 5 pF and
+   CMFB sense capacitors of 7 or 12 µm did not help. A 4/0.5 and 1.33/0.5
+   last stage rang by 52 mV in phase 1 at ss_cold, 2.5/0.5 and 0.84/0.5 gave
+   113 ns, and 1.5/0.5 was slew-limited (175 ns at ss with res and cap low).
+   Without the summing-node switch the end-of-phase-1 memory at ss_cold was
+   42.8 µV against 1.2 µV with it.
+
+Resized core in the whole circuit
+   The resized core met every goal of its testbench on the schematic but not
+   on the extraction of the redrawn layout, where its second-stage nodes
+   carry 3.4 to 6.0 fF in total. At ss the gain fell to 4626 and 3859, and
+   at ff_hot the switch across the summing nodes made phase 1 ring with a
+   period of about 12 ns (3.7 mV), because the last stage sat at a static
+   1.19 µA and no dead zone ended the ring. In the whole circuit with the
+   ring amplifier extracted it gave, with and without the switch, settling
+   of 168.4 and 162.4 ns at ss_cold, INL of 0.12 to 0.18 % and 0.15 to
+   0.26 % at ss_cold and 0.33 and 0.023 % at ff_hot with 1.6 pF, and a noise
+   estimate of 1310 and 1013 µV at ff_hot. With the last stage in class A at
+   ff the auto-zero loop's bandwidth grows with the amplifier's gain, and
+   the noise frozen on CC with it.
+
+Resized core, second cut
+   The sizes of the next notes (a 2/0.5 and 0.67/0.5 last stage, a fourth
+   current-limit unit and 5/0.35 CLA switches) were run whole on commit
+   4f42d06. Settling met its row at every corner (129 ns at ss_cold), the
+   INL at ss_cold was 0.035 % with 2.4 pF and 0.154 % with 1.6 pF, and the
+   gain error 0.201 % at ff_hot. The noise estimate rose to 615 µV at
+   ff_hot (391 µV at tt), since the last stage still idles at 410 nA there,
+   and the model agreement at ss_cold rose to 0.127 % of full scale against
+   0.1 %, a row that had been met. The model bench's points at ss_cold then
+   differed from the model by −0.76 to +0.49 mV with the sign of the jump
+   before each point, because the output stops anywhere in a dead zone that
+   is wide at ss and narrow at ff. That core was not kept.
+
+First-cut core with the redrawn layout
+   The first-cut sizes with the redrawn layout gave 185.2 ns at ss_cold,
+   433 µV at ff_hot with the corrected noise probe, and INL of 0.156 and
+   0.159 % at ss_cold (0.34 % with the earlier layout). With the switch
+   across the summing nodes the INL at ss_cold fell to 0.104 and 0.142 %,
+   every other figure stayed, and the rows met before are still met. This
+   is the design that is kept. In the ring amplifier's testbench on the
+   extraction it still rings by 7.3 mV in phase 2 at ss_cold and 33 mV at ss
+   with res and cap low, with no servo and bench phases, while the
+   whole-circuit stability row holds at ss_cold (0.34 mV).
+
 Layout
 ------
 
@@ -589,6 +672,41 @@ Co-simulation time reversal
    run is void. With the sequencer at 100 ps precision the step back stays
    inside one tick and the message no longer appears.
 
+INL at ss_cold traced on the extracted whole circuit
+   A copy of the linearity bench at ss_cold with 2.4 pF (ring amplifier
+   extracted with the earlier layout, commit fe6a025, INL 0.344 %) saved the amplifier's input and
+   output. Three effects of about the same size add up to the 2 mV error.
+   The amplifier's differential input at the end of phase 2 is anywhere
+   from −255 to +180 µV, because the loop stops once the last stage enters
+   its dead zone, and it reaches the output through a noise gain of about
+   five. The input at the end of phase 1 follows the previous held output
+   in a bow from 19 µV at −FS to 185 µV near mid-scale and 131 µV at +FS,
+   so the stored offset depends on the previous conversion. The amplifier's
+   output still moves by up to ±210 µV in the last 20 ns before the hold
+   opens. The steps then lie between 65.4 and 68.0 mV against an ideal of
+   66.6 mV.
+
+Settling at ss_cold in the whole circuit with the redrawn core
+   With the redrawn core and the first-cut sizes the settle bench still gave
+   185.2 ns at ss_cold (186.2 ns before), although the ring amplifier's own
+   bench fell from 203.3 to 118.3 ns. A copy of the settle bench with the
+   amplifier's input saved showed why. With 1.6 pF the output is within
+   1 mV after about 100 ns and then creeps, 0.7 to 0.96 mV off at 150 ns,
+   while the amplifier's differential input falls only from about ±300 µV
+   at 150 ns to ±130 µV at the hold. The last stage is then nearly off, a
+   few nA at ss_cold, and charges the output and ADC load slowly. With
+   2.4 pF the same conversions settle in 64 to 123 ns. The summing-node
+   common mode alternates by ±2.5 mV with the output's polarity.
+
+INL at ss_cold with the redrawn core and the switch
+   The same probe on the kept design (commit 5b7c0d5, INL 0.142 % at ss_cold
+   with 2.4 pF) shows the end-of-phase-1 input between −13 and −47 µV over
+   the sweep, against 19 to 185 µV before. The amplifier's input at the end
+   of phase 2 is still −198 µV at −FS and +147 µV at +FS, and the output
+   moves by about 100 µV in the last 20 ns before the hold near either end
+   of the sweep. Steps lie between 65.8 and 66.9 mV. The rest of the INL is
+   the creep of the settling row near full scale.
+
 Sequencer flow and gate-level netlist
 -------------------------------------
 
@@ -672,15 +790,19 @@ Settling at ss_cold
    First cut 202.5 ns (schematic). Saturated NMOS tail 193.8 ns, with RB of
    20 µm and 0.5/1.5 triode devices 163.1 ns (both schematic), 214 ns
    extracted. RB of 20 µm on the first-cut tails 194 ns, RB of 22 and 24 µm
-   with the saturated tail 212 and 228 ns. Six floorplans of the layout gave
-   190 to 228 ns in the ring amplifier's own bench. The first-cut sizes give
-   186 ns.
-
+   with the saturated tail 212 and 228 ns. Six floorplans of the earlier
+   layout gave 190 to 228 ns in the ring amplifier's own bench, and the
+   redrawn core 118 ns there, but 185 ns in the whole circuit. The resized
+   core with current-limited second stages gave 162 to 168 ns in its first
+   cut and 129 ns in its second, which was not kept for its noise and model
+   agreement. The kept design gives 184.3 ns.
 
 Noise
-   CC of 2, 4 and 8 pF gave 653, 529 and 491 µV at ff_hot (schematic). CC is
-   4 pF. Storing the offset on the whole summing-node capacitance is the
-   next step and needs its own review.
+   CC of 2, 4 and 8 pF gave 653, 529 and 491 µV at ff_hot (schematic, with
+   the earlier sensor probe). CC is 4 pF. The corrected probe gives 433 µV
+   at ff_hot. The resized core raised it to 615 to 1310 µV, because its
+   last stage runs in class A at ff. Storing the offset on the whole
+   summing-node capacitance is the next step and needs its own review.
 
 Start-up from a supply ramp
    The two-cycle servo never settled (8001 ns), a 50 fF integrator gave
@@ -690,6 +812,8 @@ Start-up from a supply ramp
 INL at ss_cold and gain error at ff_hot
    The one-cycle servo brought the INL at ff_hot from 0.85 to 0.008 %, and
    the sweep from −FS removed the common-mode shift of the jump from rest.
-   At ss_cold the held steps still alternate by about 1 mV. The summing nodes
-   sit 0.8 to 2.3 mV above VCM, which sets most of the gain error at ff_hot.
-
+   The redrawn core brought the INL at ss_cold from 0.34 to 0.16 %, and the
+   switch across the summing nodes to 0.142 %. The resized core gave 0.154 %
+   with 1.6 pF. The summing nodes sit 0.8 to 2.3 mV above VCM, which sets
+   most of the gain error at ff_hot, and the resized core brought that to
+   0.201 %.

@@ -279,21 +279,21 @@ made. The last column names the record that now covers each case.
      - First-stage loads raised tenfold for gain make ss_cold ring by 47 mV
        in phase 1 and 35 mV in phase 2.
      - serious
-     - The loads stay the gain-control resistor at 6.5 kΩ, sized at ss, and
-       the gain at ff comes from a second stage held in saturation by its
-       current limit. Each candidate was judged by the ripple in both phases
-       at ss_cold and at ff_hot with 0 C.
+     - Each candidate was judged by the ripple in both phases at ss_cold and
+       at ff_hot with 0 C. Current limits on the second stages with 6.5 kΩ
+       loads raised the gain at ff to 11300 to 20100 without ringing, but
+       that core was not kept (next table). The first-cut 3 kΩ loads stay.
      - stability at 0 and 70 C, every corner; ``doc/ringamp_corners.rst``
    * - 3
      - At ss_cold the amplifier's input at the end of phase 1 keeps about
        ±40 µV of the previous conversion, of the order of the INL limit at
        the output.
      - serious
-     - A switch pair across the summing nodes in phase 1, with the higher
-       gain of the resized core, leaves at most 2.6 µV between the two
-       polarities at every condition of the testbench on the schematic and
-       1.1 µV on the extraction.
-     - ``doc/ringamp_corners.rst``; inl, every corner
+     - A switch pair across the summing nodes in phase 1 removes the part
+       set by the summing-node reset (127 to 7.6 µV at ss_cold on the
+       schematic). The kept core still leaves 85 µV at ss_cold on the
+       extraction, and the INL at ss_cold misses (0.142 % of full scale).
+     - ``doc/ringamp_corners_extracted.rst``; inl, every corner
    * - 4
      - The CI parts add up to more than the measured CI time, and dropping
        the model bench would still leave CI over its budget.
@@ -334,39 +334,39 @@ layout at the corners of ``make ringamp-corners``.
        second-stage node already halves its gain at ss. No drawn row has got
        below 2 fF.
      - serious
-     - A 2/0.5 and 0.67/0.5 last stage stops the output common mode ringing
-       at ss in phase 2, and a fourth current-limit unit moves the last
-       stage's idle current at ff_hot from 1.19 µA to 410 nA. Extracted, the
-       gain at ss_cold is then 14310 and the testbench settles in 101.8 ns.
-       On the schematic ss_cold keeps only 3067, so the ss figures still
-       depend on femtofarads. A bias that holds the last stage's current
-       over corners is the remaining fix.
-     - settling and inl, every corner (extracted);
-       ``doc/ringamp_corners_extracted.rst``
+     - A 2/0.5 and 0.67/0.5 last stage, a fourth current-limit unit and
+       5/0.35 CLA switches brought the gain at ss_cold to 14310 on the
+       extraction and the whole circuit's settling at ss_cold to 129 ns, but
+       raised the noise estimate at ff_hot to 615 µV and the model
+       agreement at ss_cold to 0.127 % of full scale (limit 0.1 %, a row
+       already met). The resized core is not kept, and the first-cut core
+       stays with the redrawn layout. A bias that holds the last stage's
+       current over corners is the fix not yet built.
+     - settling, inl, noise and model_agreement, every corner
    * - 2
      - With the resized core extracted, the switch across the summing nodes
        makes phase 1 ring at ff_hot (3.62 mV, 12 ns period), because the
        last stage sits at a static 1.19 µA and no dead zone ends the ring.
      - serious
-     - CLA switches of 5/0.35 in place of 10/0.35 put a damping resistance
-       in series with CLA. Phase-1 ripple at ff_hot is then 0.001 mV
-       extracted.
+     - The kept first-cut core carries about 200 nA in its last stage at
+       ff_hot and does not ring with the switch. The stability row holds at
+       every corner (0.47 mV at ff_hot and 0 C, whole circuit).
      - stability at 0 and 70 C, every corner; stability_mismatch
    * - 3
      - Even with the switch the end-of-phase-1 memory at ss with res and cap
        low is 53 µV on the extraction, which reaches the output as about
        0.3 mV, the whole INL limit.
      - serious
-     - With the resized last stage and CLA switches the memory is at most
-       1.1 µV at every condition of the testbench (extracted). The INL at
-       ss_cold with 1.6 pF still misses, so another mechanism is left there.
+     - Not fixed. The kept core's testbench leaves 85 µV at ss_cold and
+       228 µV at ss with res and cap low on the extraction. In the whole
+       circuit the end-of-phase-1 input varies by about 35 µV over the INL
+       sweep at ss_cold, and the INL there is 0.142 % (0.34 % before).
      - inl at ss_cold; ``doc/ringamp_corners_extracted.rst``
    * - 4
      - The sensor term of the noise bench is right, but the estimate still
        misses its limit (about 432 µV against 400 at ff_hot), and the
        figures were taken on an earlier core.
      - moderate
-     - None to the method. With the kept core the estimate at ff_hot rises,
-       because its last stage runs in class A at ff and the auto-zero loop's
-       noise band widens with the gain. The noise row stays open.
+     - None to the method. The kept core gives 433 µV at ff_hot, 421 µV at
+       tt and 400.0 µV at ss_cold, and the noise row stays open.
      - noise at 70 C, every corner
