@@ -220,7 +220,11 @@ at ss_cold and 60.0 dB at ff_hot).
 
 .. image:: plots/ringamp_layout.png
 
-Ring amplifier layout, 71 by 292 µm, drawn by ``make layout`` and pictured by
-``make layout-plot``. The capacitor row of the switched-capacitor CMFB is at
-the top, the input pairs and tails are interleaved with dummies at the row
-ends, and the P half of each row is mirrored by the N half.
+Ring amplifier layout, 112.8 by 240.5 µm, drawn by ``make layout`` and
+pictured by ``make layout-plot``. The capacitor row of the switched-capacitor
+CMFB is at the top. The second stages, their RB resistors and the last stages
+share one row, so each second-stage node is a short track of 1.6 to 2.6 fF
+beyond its devices' own capacitance (``make netcaps``). The input pairs and
+tails are interleaved with dummies at the row ends and a tap ring around each
+pair, the bias and replica devices sit among the tail units they mirror, and
+the P half of each row is mirrored by the N half.

@@ -706,6 +706,12 @@ INL at ss_cold with the redrawn core and the switch
    moves by about 100 µV in the last 20 ns before the hold near either end
    of the sweep. Steps lie between 65.8 and 66.9 mV. The rest of the INL is
    the creep of the settling row near full scale.
+   The same run at half the tolerance (reltol 5e-5) gave 0.169 % and a gain
+   error of 0.218 %, against 0.142 and 0.192 % as set. Where the output
+   stops in the dead zone at ss_cold is not resolved by the bench's
+   tolerance to a tenth of the INL limit, and the row misses at either
+   tolerance. The bench is left at reltol 1e-4, because a linearity run
+   already takes about 10 core-minutes.
 
 Sequencer flow and gate-level netlist
 -------------------------------------
