@@ -10,7 +10,9 @@ ring amplifier with a current-reuse first stage, inverter second stages whose
 dead zone is set by a res_high_po resistor, thick-oxide last stages and a
 switched-capacitor CMFB. Two 2 pF MIM capacitors driven in antiphase remove
 the sensor's common-mode charge, and a background servo trims their drive so
-that the summing nodes end amplification at VCM. A 6-bit binary array of
+that the summing nodes end amplification at VCM. In auto-zero the summing
+nodes are reset to VCM and tied together, so the amplifier's stored offset
+does not depend on the previous conversion. A 6-bit binary array of
 8.5 fF MIM units per side cancels the baseline difference. At reset release a
 successive-approximation search sets the array code from the sign of the held
 output, read by a StrongARM comparator.
@@ -157,7 +159,9 @@ With mismatch at the extreme corners, the whole circuit calibrated at −0.8
 and +0.8 pF at ss_cold and ff_hot, without mismatch and in four fixed-seed
 samples each, to residuals of 0.60 to 1.22 % at ss_cold and 1.40 to 1.83 %
 at ff_hot, DONE at cycle 29 in every run (``doc/calibration_mismatch.rst``,
-made by ``make calibration-mismatch`` outside CI, ring amplifier extracted).
+made by ``make calibration-mismatch`` outside CI on commit 91fd12d, ring
+amplifier extracted from its earlier layout, before the switch across the
+summing nodes). That record was not repeated for the present design.
 The comparator's decisions on held samples of ±10 to ±533 mV, each after a
 trial decision of either sign, are checked at every corner with four
 mismatch samples in the comparator_decisions row.

@@ -86,15 +86,16 @@ Second stage in triode at ff_hot
    the first-cut amplifier reached an effective gain of only 2641 at ff_hot
    and 1665 at ff with res and cap high, against 8537 at tt. At ff the second
    stage drew 32 µA, and the drop across RB pushed its low-threshold PMOS
-   into triode, which held that stage's gain at 18 to 22. Three 8/1 PMOS
-   units biased from IBIAS, the PMOS tail's own gate, now feed the source of
-   each second-stage PMOS and cap the stage's current near 30 µA. The stage
-   is twice as wide (3/1 and 8/0.5) for about 9 µA at ss_cold, RB is 15 µm,
-   the replica of the second stage is twice one stage with its own cap, and
-   the first-stage loads are 6.5 kΩ halves. The first, second and last
-   stages then give 8.0, 76 and 27 at tt, 7.5, 112 and 36 at ss_cold and
-   8.1, 90 and 27 at ff_hot, and the effective gain is 15300 to 25500 at
-   every condition of the testbench.
+   into triode, which held that stage's gain at 18 to 22. In a resized core,
+   three 8/1 PMOS units biased from IBIAS, the PMOS tail's own gate, fed the
+   source of each second-stage PMOS and capped the stage's current near
+   30 µA. The stage was twice as wide (3/1 and 8/0.5) for about 9 µA at
+   ss_cold, RB was 15 µm, the replica of the second stage twice one stage
+   with its own cap, and the first-stage loads 6.5 kΩ halves. The first,
+   second and last stages then gave 8.0, 76 and 27 at tt, 7.5, 112 and 36 at
+   ss_cold and 8.1, 90 and 27 at ff_hot, and the effective gain was 15300
+   to 25500 at every condition of the testbench on the schematic. This core
+   was not kept (see Resized core in the whole circuit).
 
 Attempts on the gain over corners
    Standard-threshold second-stage PMOS of 3/1, 6/1 and 12/1 gave 12100 to
@@ -116,7 +117,7 @@ Attempts on the gain over corners
    100, 84 and 111 ns at ss_cold with 4133, 8002, 15230, 21330 and 17000 of
    gain, and the first-stage load swept from 5.5 to 7.5 kΩ gave 136, 103.5,
    100.6, 103 and 103 ns at ss with res and cap low, with the gain falling
-   to 5179 at 7.5 kΩ. RB of 15 µm and 6.5 kΩ are kept. The settling at ss
+   to 5179 at 7.5 kΩ. RB of 15 µm and 6.5 kΩ were chosen. The settling at ss
    jumps by about 30 ns for small changes of RB or load, because the output
    stops ringing at a random point inside the dead zone.
 
@@ -156,8 +157,12 @@ Auto-zero memory from the amplifier's recovery
    held through phase 1 failed at ss, where the thick-oxide last stage stays
    subthreshold even with RB shorted, and doubled the frozen noise at
    ff_hot (370 to 779 µV). None of these is kept. With the resized core the
-   summing-node switch alone leaves at most 2.6 µV at every condition of
-   the testbench, because the higher gain finishes the recovery.
+   summing-node switch alone left at most 2.6 µV at every condition of the
+   testbench on the schematic, because the higher gain finishes the
+   recovery. With the kept first-cut core it leaves 7.6 µV at ss_cold,
+   14.8 µV at ss with res and cap low and 61.6 µV at ff with res and cap
+   high on the schematic, and 85, 228 and 89 µV on the extraction
+   (``doc/ringamp_corners.rst``, ``doc/ringamp_corners_extracted.rst``).
 
 Frozen noise and the sensor lead
    The noise bench took the charge frozen on the sensor capacitor from the

@@ -3,7 +3,8 @@ Simulation time
 
 CI must finish within 120 minutes on a machine that may have only two cores,
 so the whole of ``.ci/run`` must stay within 150 core-minutes (user plus
-system time), and a whole-circuit run with the logic within 5 core-minutes.
+system time), or 31 reference runs on the machine at hand, and a
+whole-circuit run with the logic within 5 core-minutes.
 
 Whole of CI
 -----------
@@ -53,6 +54,12 @@ with an empty HOME, on this 8-core machine.
      - 50 minutes
      - the same benches, the held-start co-simulation run beside its
        image; the machine was otherwise idle; over the budget
+   * - bad3bdf
+     - 148 core-minutes
+     - 26 minutes
+     - the redrawn ring amplifier, the summing-node switch and the
+       corrected noise probe; the machine was otherwise idle; 54 reference
+       runs (below)
 
 In the run on 47db168 the 17 calibrate runs took 251 to 349 s each (about
 80 core-minutes, against about 60 at ``xtrtol=7``), the 12 runs of the
@@ -85,6 +92,18 @@ settle runs of about 5, and the flow with about 4. On two cores the 214
 core-minutes of the run on 93930f4 would take close to two hours, at the
 limit of what CI allows, so the model bench and the stability runs are the
 first to shorten.
+
+A core-minute differs by up to two between machines, so each CI figure is
+also given against a reference run made on the same machine: ``signoff sim
+signoff/lomrin.toml calibrate --corner tt --at baseline=0.8p --samples 0 -j 1``
+on commit 389e6b7. On the machine of the run on bad3bdf the reference run took
+165 core-seconds with the machine otherwise idle (153 s earlier the same day
+with other simulations sharing it), so that CI took about 54 reference runs
+against a budget of 31. The whole run of the same design in the work tree on
+5b7c0d5, which shared the machine with other simulations, took 150
+core-minutes and 30 minutes for the two configurations alone. The single
+runs of the CI on bad3bdf were not read from its run folders. The CI time
+stands in ``signoff/pending``.
 
 Single runs
 -----------

@@ -35,10 +35,11 @@ the sign of the held output, cancels the baseline. One conversion takes one
 ## Results
 
 The figures come from the `signoff run` of both configurations that `.ci/run`
-made on a clean clone of commit 47db168, which a later clean-clone run on
-8c3bef8 repeated value for value (`spec/values.csv` in each run folder gives every run;
+made on a clean clone of commit bad3bdf, with nothing beside the clone and an
+empty HOME (`spec/values.csv` in each run folder gives every run;
 `make datasheet` turns the whole-circuit one into `doc/results.rst` and
-`doc/offsets.rst`). In every transistor row the ring amplifier is its
+`doc/offsets.rst`). A run of the same design in the work tree on 5b7c0d5 gave
+the same values. In every transistor row the ring amplifier is its
 extracted layout (capacitance only) and the other blocks are schematics with
 estimated wire loads; the sign-off command labels these mixed runs
 "schematic". The model rows compare the real-number model, with parameters
@@ -47,43 +48,45 @@ corner is named beside each figure.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| function_typical (full-scale error after calibration, tt, +0.8 pF) | ≤ 4.2 % FS | 0.36 % (tt) | extracted | met |
-| function (every corner, +0.8 pF) | ≤ 4.2 % FS | 2.01 % (ff_hot) | extracted | met |
-| residual (−0.8, 0, +0.8 pF) | ≤ 4 % FS | 2.28 % (ss_cold, 0 pF) | extracted | met |
-| residual_mismatch (4 samples, tt) | ≤ 4 % FS | 0.47 % | extracted | met |
+| function_typical (full-scale error after calibration, tt, +0.8 pF) | ≤ 4.2 % FS | 0.38 % (tt) | extracted | met |
+| function (every corner, +0.8 pF) | ≤ 4.2 % FS | 1.97 % (ff_hot) | extracted | met |
+| residual (−0.8, 0, +0.8 pF) | ≤ 4 % FS | 2.29 % (ss_cold, 0 pF) | extracted | met |
+| residual_mismatch (4 samples, tt) | ≤ 4 % FS | 0.41 % | extracted | met |
 | calibration_cycles | ≤ 64 | 29 (every corner) | extracted | met |
-| inl (1.6 and 2.4 pF) | ≤ 0.05 % FS | 0.34 % (ss_cold, 2.4 pF); 0.012 % at tt, 0.008 % at ff_hot | extracted | missed |
+| inl (1.6 and 2.4 pF) | ≤ 0.05 % FS | 0.142 % (ss_cold, 2.4 pF); 0.012 % at tt, 0.006 % at ff_hot | extracted | missed |
 | gain_error | ≤ 0.2 % | 0.35 % (ff_hot, 1.6 pF) | extracted | missed |
-| settling (2.4 and 1.6 pF) | ≤ 150 ns | 186.2 ns (ss_cold); 125.8 ns at tt, 146.4 ns at ff_hot | extracted | missed |
-| noise (estimate, 70 C) | ≤ 400 µV rms | 527 µV (ff_hot) | extracted, estimate | missed |
-| supply_current (tt) | ≤ 300 µA | 226.9 µA | extracted | met |
-| powerdown_current (70 C, sequencer as kit cells) | ≤ 1 µA | 0.244 µA (ff_hot) | extracted | met |
-| stability (0 and 70 C, 1.6 pF) | ≤ 0.6 mV | 0.43 mV (ff_hot, 0 C) | extracted | met |
-| stability_mismatch (4 samples, tt) | ≤ 0.6 mV | 0.11 mV | extracted | met |
+| settling (2.4 and 1.6 pF) | ≤ 150 ns | 184.3 ns (ss_cold); 129.2 ns at tt, 148.7 ns at ff_hot | extracted | missed |
+| noise (estimate, 70 C) | ≤ 400 µV rms | 433 µV (ff_hot); 421 µV at tt, 400.0 µV at ss_cold | extracted, estimate | missed |
+| supply_current (tt) | ≤ 300 µA | 226.8 µA | extracted | met |
+| powerdown_current (70 C, sequencer as kit cells) | ≤ 1 µA | 0.241 µA (ff_hot) | extracted | met |
+| stability (0 and 70 C, 1.6 pF) | ≤ 0.6 mV | 0.47 mV (ff_hot, 0 C) | extracted | met |
+| stability_mismatch (4 samples, tt) | ≤ 0.6 mV | 0.24 mV | extracted | met |
 | startup | ≤ 4000 ns | 6001 ns (ff_hot, from the supply ramp) | extracted | missed |
-| model_agreement (six points) | ≤ 0.1 % FS | 0.079 % (ss_cold); 0.041 % at tt, 0.039 % at ff_hot | model against extracted | met |
+| model_agreement (six points) | ≤ 0.1 % FS | 0.045 % (ss_cold); 0.036 % at tt, 0.037 % at ff_hot | model against extracted | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | model and RTL | met |
 | logic_cosim_reset (project row: RST_N low and clock high from time zero) | 0 | 0 failed conditions | RTL with schematic phases and comparator | met |
 | comparator_decisions (project row: held samples after a trial decision of either sign, 4 samples at every corner) | 0 | 0 wrong decisions | schematic | met |
 | logic_setup_slack (slow, 5 % derate) | ≥ 0 ns | 8.541 ns | routed gates | met |
 | logic_hold_slack (fast, 5 % derate) | ≥ 0 ns | 0.188 ns | routed gates | met |
 | logic_route | 0 | 0 violations | routed gates | met |
-| ringamp_settling (ring amplifier alone) | ≤ 150 ns | 203.3 ns (ss_cold); 121.0 ns at tt | extracted layout | missed |
+| ringamp_settling (ring amplifier alone) | ≤ 150 ns | 133.8 ns (ff_hot); 118.1 ns at ss_cold, 124.5 ns at tt | extracted layout | met |
 | ring amplifier DRC, LVS | clean, match | no violation, 89 devices and 13 ports matched | layout | met |
-| dynamic_range (stretch) | ≥ 63 dB | 58.1 dB (ff_hot) | extracted, estimate | missed |
-| sndr_model (stretch) | ≥ 60 dB | 59.95 dB (ff_hot); 60.17 dB at tt, 60.71 dB at ss_cold | model | missed |
+| dynamic_range (stretch) | ≥ 63 dB | 59.8 dB (ff_hot) | extracted, estimate | missed |
+| sndr_model (stretch) | ≥ 60 dB | 61.3 dB (ff_hot); 61.5 dB at tt, 62.2 dB at ss_cold | model | met |
 
 Every missed row stands in `signoff/pending` with its reason, and the
 attempts made on each are in `doc/design_notes.rst`. The datasheet
 (`doc/datasheet.rst`) gives every corner and the offset after calibration at
-each baseline. Both configurations end SIGNOFF OPEN, which is not a
-sign-off.
+each baseline. `signoff/ringamp.toml` ends SIGNOFF PASS and
+`signoff/lomrin.toml` ends SIGNOFF OPEN, which is not a sign-off.
 
 Outside CI, `make calibration-mismatch` calibrated the whole circuit at −0.8
 and +0.8 pF at ss_cold and ff_hot, nominal and in four fixed-seed mismatch
 samples each, on commit 91fd12d. Every one of the 20 runs met the residual
 limit, with 1.22 % at ss_cold and 1.83 % at ff_hot the largest
-(`doc/calibration_mismatch.rst`, ring amplifier extracted).
+(`doc/calibration_mismatch.rst`, ring amplifier extracted). That record was
+made with the earlier layout of the ring amplifier and without the switch
+across the summing nodes, and it was not repeated for the present design.
 
 ## Ports
 
