@@ -60,6 +60,11 @@ with an empty HOME, on this 8-core machine.
      - the redrawn ring amplifier, the summing-node switch and the
        corrected noise probe; the machine was otherwise idle; 54 reference
        runs (below)
+   * - c4d0475
+     - 190 core-minutes
+     - 32 minutes
+     - documents only since bad3bdf, the same values; the machine was
+       otherwise idle; 73 reference runs (below)
 
 In the run on 47db168 the 17 calibrate runs took 251 to 349 s each (about
 80 core-minutes, against about 60 at ``xtrtol=7``), the 12 runs of the
@@ -99,7 +104,11 @@ signoff/lomrin.toml calibrate --corner tt --at baseline=0.8p --samples 0 -j 1``
 on commit 389e6b7. On the machine of the run on bad3bdf the reference run took
 165 core-seconds with the machine otherwise idle (153 s earlier the same day
 with other simulations sharing it), so that CI took about 54 reference runs
-against a budget of 31. The whole run of the same design in the work tree on
+against a budget of 31. The run on c4d0475, with the same benches and
+values, took 190 core-minutes, and the reference run right after it 156
+core-seconds, about 73 reference runs. Two runs of one design on one idle
+machine thus differed by about a third, more than the 10 % by which a change
+may grow CI, so a growth is judged on runs made back to back. The whole run of the same design in the work tree on
 5b7c0d5, which shared the machine with other simulations, took 150
 core-minutes and 30 minutes for the two configurations alone. The single
 runs of the CI on bad3bdf were not read from its run folders. The CI time
