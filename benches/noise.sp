@@ -59,15 +59,16 @@ vparasiticvalue parasiticvalue 0 {summing_parasitic}
 * summed over the summing-node capacitors, plus a term for the amplifier's
 * input capacitance. The summing node itself drops out because CC holds it, so
 * its reset noise needs no kT/C term of its own. The sensor capacitor reaches
-* the summing node through its lead, so its term also takes the voltage across
-* the lead. Without it the summing node's wideband noise, which the lead keeps
-* off the sensor capacitor, would be counted on that capacitor. The E sources
+* the summing node through its 1 kohm series resistor, so its term also takes
+* the voltage across that resistor. Without it the summing node's wideband
+* noise, which the resistor keeps off the sensor capacitor, would be counted
+* on that capacitor. The E sources
 * only sense, and their gains are set from the measured capacitors before the
 * noise run.
 .subckt frozen_charge OUT A PLATE SENSE SUMMING REF FP SUM BH B0 B1 B2 B3 B4 B5
 einput o1 0 A 0 1
 esensor o1a o1 PLATE 0 1
-elead o2 o1a SENSE SUMMING 1
+eseries o2 o1a SENSE SUMMING 1
 ereference o3 o2 REF 0 1
 efeedback o4 o3 FP 0 1
 eservo o5 o4 SUM 0 1
@@ -107,7 +108,7 @@ let servo = feedback * (6.92 + 0.15)^2 / (24.34 + 0.15)^2
 let summing = sensor + reference + 64 * unit + feedback + servo + parasitic
 let gain_input = (summing + input * (1 + summing / storage)) / feedback
 let gain_sensor = -sensor / feedback
-let gain_lead = sensor / feedback
+let gain_series = sensor / feedback
 let gain_reference = -reference / feedback
 let gain_servo = -servo / feedback
 let gain_half = -unit / feedback
@@ -120,7 +121,7 @@ let gain_bit5 = -32 * unit / feedback
 foreach side p n
   alter e.xfrozen{$side}.einput gain = $&gain_input
   alter e.xfrozen{$side}.esensor gain = $&gain_sensor
-  alter e.xfrozen{$side}.elead gain = $&gain_lead
+  alter e.xfrozen{$side}.eseries gain = $&gain_series
   alter e.xfrozen{$side}.ereference gain = $&gain_reference
   alter e.xfrozen{$side}.efeedback gain = -1
   alter e.xfrozen{$side}.eservo gain = $&gain_servo

@@ -164,15 +164,15 @@ Auto-zero memory from the amplifier's recovery
    high on the schematic, and 85, 228 and 89 µV on the extraction
    (``doc/ringamp_corners.rst``, ``doc/ringamp_corners_extracted.rst``).
 
-Frozen noise and the sensor lead
+Frozen noise and the sensor's series resistor
    The noise bench took the charge frozen on the sensor capacitor from the
    voltage between the plate and the summing node. The sensor reaches the
-   summing node through its 1 kΩ lead, so the summing node's wideband switch
-   noise above the lead's corner (about 66 MHz) was counted on a capacitor
-   that the lead keeps it off. The frozen charge now takes the voltage across
-   the capacitor itself, behind the lead. Each lead then contributes about
-   100 µV, which matches √(kT·Cs)/Cf, and the sign was checked (the opposite
-   sign reads 750 µV). On the schematic with the first-cut amplifier the
+   summing node through its 1 kΩ series resistor, so the summing node's
+   wideband switch noise above that resistor's corner (about 66 MHz) was
+   counted on a capacitor that the resistor keeps it off. The frozen charge
+   now takes the voltage across the capacitor itself, behind the resistor.
+   Each series resistor then contributes about 100 µV, which matches
+   √(kT·Cs)/Cf, and the sign was checked (the opposite sign reads 750 µV). On the schematic with the first-cut amplifier the
    frozen term fell from 483, 453 and 422 µV to 369, 352 and 329 µV at
    ff_hot, tt and ss_cold, and the estimate from 533, 508 and 478 µV to 432,
    420 and 398 µV. The earlier CC comparison and noise figures in these
@@ -185,8 +185,8 @@ Noise terms at each corner
    halves of the T-switches 87 µV each, the CLA switches 86 µV each and the
    output-side halves 81 µV each), the amplifier (199 µV, almost all from
    the second-stage NMOS at 100 µV each, which the first stage's gain of
-   about five does little to suppress), the sensor leads (107 µV each) and
-   the Cref ramp resistors (78 µV each). The phase-2 term is about 202 µV and
+   about five does little to suppress), the sensor series resistors (107 µV
+   each) and the Cref ramp resistors (78 µV each). The phase-2 term is about 202 µV and
    the hold's kT/C 97 µV. ff_hot is the worst corner because Cf is smallest
    at cap low (1.06 pF), which gives every frozen charge its largest gain to
    the output. The amplifier's share hardly moves across corners (199 to
