@@ -62,9 +62,8 @@ vparasiticvalue parasiticvalue 0 {summing_parasitic}
 * the summing node through its 1 kohm series resistor, so its term also takes
 * the voltage across that resistor. Without it the summing node's wideband
 * noise, which the resistor keeps off the sensor capacitor, would be counted
-* on that capacitor. The E sources
-* only sense, and their gains are set from the measured capacitors before the
-* noise run.
+* on that capacitor. The E sources only sense, and their gains are set from
+* the measured capacitors before the noise run.
 .subckt frozen_charge OUT A PLATE SENSE SUMMING REF FP SUM BH B0 B1 B2 B3 B4 B5
 einput o1 0 A 0 1
 esensor o1a o1 PLATE 0 1

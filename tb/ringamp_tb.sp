@@ -124,7 +124,7 @@ foreach rest 1.6 2.4
   let ripple_p2_dm_mv = 1e3*rp2d
   let ripple_p2_cm_mv = 1e3*rp2c
   let ripple_mv = max(max(ripple_p1_dm_mv, ripple_p1_cm_mv), max(ripple_p2_dm_mv, ripple_p2_cm_mv))
-  let vod_ideal_v = 2*0.4p*0.9/cfk
+  let vod_ideal_v = 2*dcs*0.9/cfk
   let gain_error_pct = 100*((vpos - vneg)/2/vod_ideal_v - 1)
   * the sensor sees 0.9 V less the summing-node common-mode shift, which the servo removes in the whole circuit
   let gain_error_fixed_cm_pct = 100*((vpos - vneg)/2/vod_ideal_v/(1 - (vsc2 - vsc1)/0.9) - 1)
