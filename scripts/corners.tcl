@@ -1,5 +1,13 @@
 # kit model sets and deck copies for plain-ngspice runs at named corners
 
+# the kit's combined model folder, from PDK_ROOT
+proc kit_models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+}
+
 # kit header for one process, resistor and capacitor corner, with mismatch where asked
 proc corner_header {models process resistors capacitors mismatch} {
     set names [dict create typical nom high high low low]

@@ -2,15 +2,13 @@
 # usage: tclsh scripts/crossed_corners.tcl RUNFOLDER TABLE.rst [JOBS]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts corners.tcl]
 lassign $argv folder table jobs
 if {$folder eq "" || $table eq ""} {
     error "usage: crossed_corners.tcl RUNFOLDER TABLE.rst ?JOBS?"
 }
 if {$jobs eq ""} { set jobs 2 }
-if {![info exists ::env(PDK_ROOT)]} {
-    error "PDK_ROOT is not set"
-}
-set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+set models [kit_models]
 
 # name, process, supply, temperature, resistors, capacitors
 set crossings {
@@ -54,8 +52,6 @@ set benches {
         }
     }
 }
-
-source [file join $root scripts corners.tcl]
 
 # decks
 file mkdir $folder

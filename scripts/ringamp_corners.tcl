@@ -133,10 +133,7 @@ if {$folder eq "" || $table eq ""} {
     error "usage: ringamp_corners.tcl RUNFOLDER TABLE.rst ?JOBS? ?NETLIST?"
 }
 if {$jobs eq ""} { set jobs 2 }
-if {![info exists ::env(PDK_ROOT)]} {
-    error "PDK_ROOT is not set"
-}
-set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+set models [kit_models]
 
 set channel [open [file join $root tb ringamp_tb.sp]]
 set text [read $channel]
@@ -168,6 +165,7 @@ foreach {name process supply temperature resistors capacitors} $conditions {
     set run [file normalize [file join $folder $name]]
     set row [list $name]
     set misses {}
+    set missing 0
     if {[dict get $codes $run] ne "0"} {
         lappend misses "ngspice exit [dict get $codes $run]"
     } elseif {[catch {phase_ripples [rest_figures [file join $run run.log]]} rests]} {
@@ -177,6 +175,7 @@ foreach {name process supply temperature resistors capacitors} $conditions {
             if {[catch {combined $rests $figure $rule} value]} {
                 lappend misses $value
                 lappend row -
+                set missing 1
                 continue
             }
             lappend row [format %.4g $value]
@@ -186,9 +185,10 @@ foreach {name process supply temperature resistors capacitors} $conditions {
         }
     }
     if {[llength $row] == 1} {
-        incr broken
         set row [concat $row [lrepeat [expr {[llength $checks] / 4}] -]]
+        set missing 1
     }
+    incr broken $missing
     lappend row [expr {[llength $misses] ? [join $misses {; }] : "meets every goal"}]
     lappend rows $row
 }
@@ -230,5 +230,5 @@ foreach row [concat [list $headings] $rows] {
 }
 close $channel
 foreach row $rows { puts [join $row " | "] }
-puts "ring amplifier corners: [llength $rows] runs, $broken failed to run; table in $table"
+puts "ring amplifier corners: [llength $rows] runs, $broken failed to run or left a figure out; table in $table"
 exit [expr {$broken > 0}]
