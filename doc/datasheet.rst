@@ -13,9 +13,12 @@ the sensor's common-mode charge, and a background servo trims their drive so
 that the summing nodes end amplification at VCM. In auto-zero the summing
 nodes are reset to VCM and tied together, so the amplifier's stored offset
 does not depend on the previous conversion. A 6-bit binary array of
-8.5 fF MIM units per side cancels the baseline difference. At reset release a
-successive-approximation search sets the array code from the sign of the held
-output, read by a StrongARM comparator.
+8.5 fF MIM units per side cancels the baseline difference. One code moves the
+cancelled sensor difference by four units, 34 fF at nominal capacitance, which
+is coarser than the specification's 25 fF steps so that the array still spans
+±0.8 pF at cap low. At reset release a successive-approximation search sets
+the array code from the sign of the held output, read by a StrongARM
+comparator.
 
 Operating conditions
 --------------------
@@ -99,7 +102,7 @@ Timing
    * - Sample held and valid for the ADC
      - from the rising CLK edge to the next falling edge
    * - Comparator strobe during calibration
-     - 9 to 14 ns after the falling CLK edge, on the held sample
+     - at most 14 ns after the falling CLK edge, on the held sample
    * - Start-up wait after reset or power-down release
      - 16 cycles
    * - Calibration, bits 5 to 0, two cycles each

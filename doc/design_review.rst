@@ -246,6 +246,13 @@ way.
        1.348 pF at ss_cold. The sequencer's typed-in cap-low parameter sets
        pair 20.5 mV with 1.2 pF, as their first lines say.
      - residual at ±0.8 pF, every corner; model bench parameters
+   * - 8
+     - The datasheet hid that a code moves 34 fF of sensor difference, not
+       25 fF, and put the strobe 9 to 14 ns after CLK fell; at ff_hot CKC
+       rose at 7.5 ns, phases testbench loads.
+     - minor
+     - Corrected.
+     - none
 
 Ring amplifier over corners
 ---------------------------
