@@ -13,12 +13,13 @@ the sensor's common-mode charge, and a background servo trims their drive so
 that the summing nodes end amplification at VCM. In auto-zero the summing
 nodes are reset to VCM and tied together, so the amplifier's stored offset
 does not depend on the previous conversion. A 6-bit binary array of
-8.5 fF MIM units per side cancels the baseline difference. One code moves the
-cancelled sensor difference by four units, 34 fF at nominal capacitance, which
-is coarser than the specification's 25 fF steps so that the array still spans
-±0.8 pF at cap low. At reset release a successive-approximation search sets
-the array code from the sign of the held output, read by a StrongARM
-comparator.
+8.5 fF MIM units per side cancels the baseline difference. A step of one code
+moves one unit on each side between a rail that steps with the plate and one
+that steps in antiphase, so it shifts the cancelled sensor difference by four
+units, 34 fF at nominal capacitance. That is coarser than the specification's
+25 fF steps, so that the array still spans ±0.8 pF at cap low. At reset
+release a successive-approximation search sets the array code from the sign
+of the held output, read by a StrongARM comparator.
 
 Operating conditions
 --------------------
