@@ -71,6 +71,12 @@ with an empty HOME, on this 8-core machine.
      - the corner scripts share the kit's model folder, a testbench and
        noise-bench comment and naming; the same values; the machine was
        otherwise idle; 69 reference runs (below)
+   * - cab3f27
+     - 205 core-minutes
+     - 34 minutes
+     - documents only since 901bda6 (datasheet and design review), the
+       same values; the machine was otherwise idle; 69 reference runs
+       (below)
 
 In the run on 47db168 the 17 calibrate runs took 251 to 349 s each (about
 80 core-minutes, against about 60 at ``xtrtol=7``), the 12 runs of the
@@ -114,7 +120,12 @@ against a budget of 31. The run on c4d0475, with the same benches and
 values, took 190 core-minutes, and the reference run right after it 156
 core-seconds, about 73 reference runs. The run on 901bda6 took 174
 core-minutes, and the reference run right after it 152 core-seconds, about
-69 reference runs. Two runs of one design on one idle
+69 reference runs. The run on cab3f27 (``bash .ci/run``
+in a fresh clone, timed with ``/usr/bin/time``) took 205 core-minutes, and
+the reference run right after it 178 core-seconds, about 69 reference runs.
+An earlier run of the same values on the same machine, on 000ea6f with HOME
+unset and timed by the shell, took 233 core-minutes, and its reference run 256
+core-seconds, about 55 reference runs. Two runs of one design on one idle
 machine thus differed by about a third, more than the 10 % by which a change
 may grow CI, so a growth is judged on runs made back to back. The whole run of the same design in the work tree on
 5b7c0d5, which shared the machine with other simulations, took 150
